@@ -25,17 +25,24 @@ CNB  RBL RBLN {0.5f*sw_fox_cap}
 * =============================================================================
 * One wide gate stands for the same gate in each of the other columns, since
 * its gate capacitance scales with width. The 48 um of row wire (16 cells of
-* about 3 um) adds 8 fF.
+* about 3 um) adds 8 fF. Sizes are written out, because a parameter on a
+* subcircuit makes ngspice expand the kit device once more for each instance
+* and slows the setup of the whole macro by an order of magnitude.
 
-.subckt rwlload WL VSS ncol=15
-XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w={ncol*0.42} l=0.15 ad={ncol*0.061} as={ncol*0.063} pd={ncol*0.71} ps={ncol*1.14}
+.subckt rwlload15 WL VSS
+XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=0.915 as=1.320 pd=10.65 ps=18.90 $ 15 read-port upper gates
 CW  WL VSS {8f*sw_fox_cap}
-.ends rwlload
+.ends rwlload15
 
-.subckt wwlload WL VSS ncol=15
-XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w={ncol*2*0.55} l=0.15 ad={ncol*2*0.080} as={ncol*2*0.160} pd={ncol*2*0.84} ps={ncol*2*1.68}
+.subckt wwlload15 WL VSS
+XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=16.5 l=0.15 ad=2.400 as=4.800 pd=25.2 ps=50.4 $ 30 write pass gates
 CW  WL VSS {8f*sw_fox_cap}
-.ends wwlload
+.ends wwlload15
+
+.subckt wwlload16 WL VSS
+XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 ad=2.560 as=5.120 pd=26.88 ps=53.76 $ 32 write pass gates, for rows with no full cell here
+CW  WL VSS {8f*sw_fox_cap}
+.ends wwlload16
 
 * =============================================================================
 * Write bitline wire, whole column
@@ -48,3 +55,13 @@ CT  WBL  VSS  {30f*sw_fox_cap}
 CC  WBLB VSS  {30f*sw_fox_cap}
 CP  WBL  WBLB {1f*sw_fox_cap}
 .ends wblwire
+
+* =============================================================================
+* Write bitline load of the rows with no full cell here
+* =============================================================================
+* 96 pass-gate drains on each write bitline, their wordlines low.
+
+.subckt wblload WBL WBLB VSS
+XT WBL  VSS VSS VSS sky130_fd_pr__nfet_01v8 w=52.8 l=0.15 ad=7.68 as=15.36 pd=80.64 ps=161.28 $ 96 pass gates at 0.55/0.15, half a shared contact each
+XC WBLB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=52.8 l=0.15 ad=7.68 as=15.36 pd=80.64 ps=161.28 $ 96 pass gates at 0.55/0.15, half a shared contact each
+.ends wblload

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_generated_files_are_current():
-    for name, clock in stimulus.BENCHES.items():
-        assert (ROOT / "benches" / f"{name}_stimulus.spice").read_text() == stimulus.deck_text(name, clock)
+    for name, (clock, make) in stimulus.BENCHES.items():
+        assert (ROOT / "benches" / f"{name}_stimulus.spice").read_text() == stimulus.deck_text(name, clock, make)
 
 
 def test_rows_sharing_low_address_bits_hold_opposite_data():
@@ -46,3 +46,8 @@ def test_pins_follow_the_first_access():
     assert sum(level(f"WA{bit}") << bit for bit in range(7)) == first.write
     assert level("RE") == 1 and level("WE") == 1
     assert level("SKEW1") == 1 and level("SKEW0") == 0
+
+
+def test_array_file_is_current():
+    from tools import array
+    assert (ROOT / "benches" / "array.spice").read_text() == array.text()

@@ -70,6 +70,31 @@ def accesses():
     return found
 
 
+def read_accesses():
+    """Two far-end reads, one a sector, with a write of toggling data to a row that has no cell in the bench."""
+    return [Access(63, 5, 0x0000, expect=None), Access(127, 5, 0xFFFF, expect=None)]
+
+
+def power_accesses(count=8):
+    """A read-1 and a write of toggling data in every access, reads alternating sectors."""
+    holding_one = [row for row in (1, 64) if checkerboard(row)]
+    return [Access(holding_one[index % 2], 2, 0xAAAA if index % 2 else 0x5555) for index in range(count)]
+
+
+def initial_cells(bench):
+    """{simulated column: {row: bit}} of the full cells at time zero, set in the deck by .ic."""
+    rows_here = rows()
+    if bench in ("pattern", "pattern200"):
+        return {0: {row: 1 - checkerboard(row) for row in rows_here}}
+    if bench == "read":
+        # column 0 reads 0 in sector 0 and 1 in sector 1, column 1 the other way round
+        first = {row: 1 if row < 64 else 0 for row in rows_here} | {63: 0, 127: 1}
+        return {0: first, 1: {row: 1 - bit for row, bit in first.items()}}
+    if bench == "power":
+        return {0: {row: checkerboard(row) for row in rows_here}}
+    raise ValueError(f"no initial cells for bench {bench}")
+
+
 # =============================================================================
 # Timing
 # =============================================================================
@@ -85,5 +110,5 @@ def start(index, clock):
     return (FIRST_CLOCK + CLOCKS_PER_ACCESS * index) * clock + EDGE / 2
 
 
-def stop_time(clock):
-    return start(len(accesses()), clock) + 2 * clock
+def stop_time(clock, count=None):
+    return start(len(accesses()) if count is None else count, clock) + 2 * clock
