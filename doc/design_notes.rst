@@ -41,3 +41,31 @@ Each entry below is a failure met while building the first cut, with its cause a
    * - The read bench's error count failed with "ambiguous input redirect".
      - In a .control block, > and < are redirections.
      - The comparisons use gt and lt.
+   * - With two branch units against eight input units (a 25% skew, as in the reference paper's S2), the trip mean was 36 to 57 mV, far below the 125 mV floor.
+     - The latch decided while the tail was still falling, at low overdrive, where a given skew moves the trip least.
+     - A local SAE buffer with an 8 um tail device, a 50 fF MOS capacitor on each internal node to delay the decision until the tail has settled, and a larger skew: four input units, branch A one and branch B three, so S2 is 75%.
+   * - Trip sigma came out at 16.3 mV with 0.42/0.40 units.
+     - At SAE the input gates draw about 25 fF of channel charge from each 60 fF bitline, a 250 to 300 mV kick on both lines, and the kit's mismatch model penalises the 0.42 um width.
+     - Units of 0.84/0.40 (about 1.4 times better matched for the same area), fewer idle units, and a larger latch NMOS. Sigma at tt is now 7.1 mV over 50 samples.
+   * - Each trip trial depended on the one before, and one search never closed.
+     - Internal latch nodes were not fully precharged, bitlines were released 20 to 80 mV above VDD, and read ports whose cells held 0 left a floating middle node that carried charge from read to read.
+     - Every internal node of the latch is precharged, the bench precharges for 1.4 ns, and the bench cells hold 1.
+   * - The trip moved by up to 13 mV with the time step.
+     - The default truncation tolerance with a 100 ps step is too loose for a race between two nearly equal discharges.
+     - trtol=3 and breakpoints inside the SAE phase hold the step near 5 to 30 ps while the latch decides. The result lies within 2 mV of a 5 ps fixed-step run at tt and ss_cold.
+   * - At ss_cold the trip bench's pass device still conducted near SAE, and SAE was too short for the output latch to set.
+     - The pull pulse and SAE were timed for the typical corner.
+     - SAE comes 0.15 ns later and stays high 0.95 ns in the trip bench.
+   * - A transient with a 10 ps time step ran about ten times longer than needed.
+     - ngspice takes the print step of tran as the largest time step when none is given.
+     - The decode and pattern benches give a coarse print step and let the error control refine the edges.
+
+2. Departures from the plan
+---------------------------
+
+The first cut differs from the plan in the following points, each forced by a simulation above.
+
+- The sense latch's input and branch units are 0.84/0.40, not about 0.42/0.40.
+- The S2 skew is three branch units against four input units, not two against eight, because the trip floor of 125 mV at ss_cold needs it. S1 is one unit and S3 four.
+- rblpre has a VSS pin for the keeper gates, which the plan's port list lacks.
+- The controller's d_cosim wrapper has two input and two output ports of at most 32 bits. The Icarus shim keeps each port in one 32-bit word, and a 36-bit port hung ngspice. d_cosim itself still sees one input vector and one output vector.

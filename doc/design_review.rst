@@ -86,3 +86,38 @@ The plan was read before any design work by reviewers who had no part in it, wor
      - pattern access_ns.
 
 The reviewers also worked through the order of precharge, wordline and SAE, the latch's decision for each data value and sector, the supply current, the controller's timing at 400 MHz and 200 MHz, and the CI time, and found no fault there.
+
+2. Second review
+----------------
+
+A second reading of the plan and the specification, without simulation, raised four more cases. Each was checked against the first-cut circuits and benches, and the table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A trip bench that holds the selected bitline through a source while SAE fires lets that line recover from the latch's kick-back while the reference stays kicked down, so the trip reads high and the read-0 margin is overstated (a true 21 mV margin read as 61 mV).
+     - serious
+     - The trip bench sets the selected bitline through a pass device that turns off before SAE, so both bitlines float on their keepers as in a read, and the differential is taken at SAE. The read bench takes its droop and differential at the same point. The kick-back seen is 250 to 300 mV on both lines.
+     - trip and read.
+   * - 15
+     - The access budget takes the 0.8 ns clock-to-Q of a bare flip-flop for every controller output, while the routed controller adds a clock tree and a slower flip-flop with asynchronous reset, about 0.35 ns more at the slow corner, and RWL_EN has a gate that SAE has not.
+     - moderate
+     - The flow is to bound the delay from the CLK pin to each control output, and the output bridges are then to carry the routed slow-corner delay of each output, clock tree included, for the access and margin runs.
+     - flow (not built yet; listed as pending).
+   * - 16
+     - The trip and both margins were taken for sector 0 alone. An offset in the latch, such as unequal wiring on its two sides, raises one sector's trip and lowers the other's, so a failing sector can hide.
+     - moderate
+     - The trip bench takes the sector as a parameter. The project's own rows take the trip mean and sigma with sector 1 selected at every corner, with both margin goals. The read bench reads both sectors and keeps the worst droop and differential.
+     - trip at sector = 1 (rows trip_mean_s1 and trip_sigma_s1, goals read0_margin_s1 and read1_margin_s1), and read.
+   * - 17
+     - RWL_EN rises on the falling CLK edge and SAE on the next rising edge, so the CLK low time sets the bitline window. With a 55% high time the window shrinks from 1.05 to 0.925 ns, and a benches' 50% clock hides the loss.
+     - moderate
+     - The datasheet gives the CLK high time as 45% to 55% of the period. The pattern, read and power benches run at the longest high time, 55%. The flow is to constrain the half-period paths at both limits.
+     - pattern, read and power; flow (not built yet; listed as pending).
