@@ -9,6 +9,7 @@ SKEW    ?= 2
 SAMPLES ?= 50
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
 RUNS    := runs
 
 .PHONY: all rtl stimulus pattern pattern200 trip skew-sweep read power rblcap decode unit test clean
@@ -34,10 +35,10 @@ stimulus:
 # =============================================================================
 
 pattern pattern200 read power rblcap decode: rtl
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $@ --corner $(CORNER)
 
 trip:
-	$(SIGNOFF) sim $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$(SKEW)
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$(SKEW)
 
 # Every setting is recorded, a failing one too.
 skew-sweep:
@@ -45,7 +46,7 @@ skew-sweep:
 	for skew in 1 2 3; do \
 	  record=$(RUNS)/skew_sweep_$(CORNER)_s$$skew.txt; \
 	  echo "# make skew-sweep CORNER=$(CORNER) SAMPLES=$(SAMPLES), skew S$$skew, schematic" > $$record; \
-	  $(SIGNOFF) sim $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$$skew >> $$record 2>&1; \
+	  $(SIGNOFF) sim -j $(JOBS) $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$$skew >> $$record 2>&1; \
 	  echo "# exit status $$?" >> $$record; \
 	done
 

@@ -113,10 +113,13 @@ XP1   rbl1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 * SAE (10% of VDD at the latch pin). The first target is the nominal trip,
 * fitted over supply and temperature at the five corners for S2 and scaled
 * for S1 and S3. The search then steps out by 6.5 mV, twice, then by doubling
-* steps, until DOUT differs, returns to that target while it lies well inside
-* a wide bracket, and halves the bracket to 2 mV. dv(VSRC) is near linear, so
-* each target is reached through the local slope. After the first read the
-* slope is scaled to the pass device strength that read showed.
+* steps, until DOUT differs, then halves the bracket in source voltage until
+* it spans 2 mV of differential. dv(VSRC) is near linear, so outside the bracket each
+* target is reached through the local slope, scaled after the first read to
+* the pass device strength that read showed. Each end of the bracket is the
+* latest read on its side: at sf_hot the differential of a read moves by up
+* to 4 mV with the previous read's result, so a bracket kept on the best
+* differential of each side could stop shrinking.
 .control
 set noaskquit
 save v(rbl0) v(rbl1) v(sae) v(dout)
@@ -201,47 +204,22 @@ while n lt 18
   let dvb = dv
   let last = vd gt 0.5*vdd
   if last
-    if (have1 eq 0) or (dv lt dv1)
-      let dv1 = dv
-      let vs1 = vs
-    end
+    let dv1 = dv
+    let vs1 = vs
     let have1 = 1
   else
-    if (have0 eq 0) or (dv gt dv0)
-      let dv0 = dv
-      let vs0 = vs
-    end
+    let dv0 = dv
+    let vs0 = vs
     let have0 = 1
   end
 
   * next pull
   if have0 and have1
-    if dv1 - dv0 le res
+    if (dv1 - dv0 le res) or (abs(vs0 - vs1)*abs(slope) le res)
       let ok = 1
       break
     end
-    let target = (dv0 + dv1)/2
-    if dv1 - dv0 gt 2*step
-      let target = dv0 + step
-      if last
-        let target = dv1 - step
-      end
-      if (guess gt dv0 + step) and (guess lt dv1 - step)
-        let target = guess
-      end
-      let step = 2*step
-    end
-    let vs = vs0 + (target - dv0)/slope
-    if dv1 - target lt target - dv0
-      let vs = vs1 + (target - dv1)/slope
-    end
-    if (vs ge vs0) or (vs le vs1)
-      let vs = (vs0 + vs1)/2
-    end
-    if vs0 - vs1 lt 1e-4
-      let bad = 5
-      break
-    end
+    let vs = (vs0 + vs1)/2
   else
     if have1
       if vs ge vsmax

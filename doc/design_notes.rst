@@ -59,6 +59,9 @@ Each entry below is a failure met while building the first cut, with its cause a
    * - A transient with a 10 ps time step ran about ten times longer than needed.
      - ngspice takes the print step of tran as the largest time step when none is given.
      - The decode and pattern benches give a coarse print step and let the error control refine the edges.
+   * - In mismatch runs the trip search failed to close in 18 reads in five of 100 samples at sf_hot, and in one of 50 at S1 and S3 at tt.
+     - Near the trip the differential of a read moves by up to 4 mV with the previous read's result, so the differential is not monotonic in the pull source there. The search kept each bracket end on the best differential of its side and aimed with a slope carried over from earlier reads, so the bracket could stop shrinking.
+     - Each bracket end is the latest read on its side, and inside the bracket the pull source is bisected until the bracket spans 2 mV of differential. All 200 samples at sf_hot and tt then closed.
 
 2. Departures from the plan
 ---------------------------

@@ -21,11 +21,52 @@ The diagram shows one column and the shared row path.
    wdrv --WBL/WBLB-- all 128 rows       DOUT[i]
 ```
 
-## 2. Results
+## 2. Pins
 
-RESULTS_TABLE
+The macro's pins are listed below. An access starts at the rising CLK edge (E0) that samples RE or WE high while READY is high, and takes four CLK periods.
 
-## 3. Use
+| Pin      | Direction | Width | Function |
+|----------|-----------|-------|----------|
+| CLK      | input     | 1     | Timing clock, 400 MHz for 100 MHz access (800 MHz for 200 MHz), high time 45% to 55% of the period |
+| RST_N    | input     | 1     | Reset, asserted asynchronously, released through a two-stage synchroniser |
+| RE, RA   | input     | 1, 7  | Read enable and read address, RA[6] selects the sector |
+| WE, WA   | input     | 1, 7  | Write enable and write address |
+| DIN      | input     | 16    | Write data |
+| SKEW     | input     | 2     | Static skew setting: 01 is S1, 10 is S2, 11 is S3, and 00 is taken as S2 |
+| DOUT     | output    | 16    | Read data, held until the next read |
+| READY    | output    | 1     | High when the next rising edge may start an access |
+| VDD, VSS | supply    |       | 1.62 to 1.98 V |
+
+RWL_EN rises on the falling CLK edge and SAE on the next rising edge, so the CLK low time sets the read window, and the benches run at the longest high time (55%). A write and a read of different rows in one access are independent. A read of the row being written in the same access returns undefined data.
+
+## 3. Results
+
+The figures below come from the schematic (no layout is drawn yet), each from the named bench run through `signoff sim` at the corners given, on 2026-12-21. `signoff run` repeats every one of them in CI. The specification asks for extracted transistors in most of these rows, so none of them is signed off yet (signoff/pending).
+
+| Figure | Specification | Result | Run | Netlist |
+|--------|---------------|--------|-----|---------|
+| Failed reads, checkerboard and inverse with same-access write and read (66 checks) | 0 at every corner | 0 at tt, ss_cold, ff_hot, fs_hot and sf_hot | pattern, five corners | schematic |
+| Clock to valid output | at most 5 ns at every corner | 4.63 ns at ss_cold (tt 4.30, fs_hot 4.58, sf_hot 4.50, ff_hot 4.13) | pattern, five corners | schematic |
+| Trip sigma at S2 | at most 12 mV at tt (stretch 8 mV) | 7.06 mV with sector 0 selected, 7.61 mV with sector 1 | trip, 50 samples at tt | schematic |
+| Read-0 margin, worst | at least 40 mV at every corner | 90.9 mV at ss_cold with sector 1 selected | trip (50 samples) and read, five corners | schematic |
+| Read-1 margin, worst | at least 40 mV at every corner | 585 mV at fs_hot with sector 1 selected | trip (50 samples) and read, five corners | schematic |
+| Read bitline capacitance, larger sector | under 60 fF | 52.7 fF at ss_cold (tt 47.3) | rblcap, five corners | schematic |
+| Macro supply current, read and write every access at 100 MHz | at most 3 mA at tt | 1.11 mA (column 0.058 mA x 16, row path 0.185 mA) | power at tt | schematic |
+| Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 3.01 ns | pattern200 at tt | schematic |
+
+The margins are built as the specification defines them, from the trip mean and sigma of 50 fixed-seed samples at S2 and the read bench's worst droop and smallest differential at the same corner, both taken as reference minus selected bitline at SAE (10% of its swing at the column). The table below gives them at each corner, with the sector that is worse. All come from the schematic, from the trip runs (50 samples a sector) and the read runs at each corner.
+
+| Corner | Trip mean, sector 0 / 1 (mV) | Trip sigma, sector 0 / 1 (mV) | Droop (mV) | Differential (mV) | Read-0 margin (mV) | Read-1 margin (mV) |
+|--------|-------------|------------|------|--------|-------|--------|
+| tt      | 206.5 / 205.8 | 7.06 / 7.61 | 18.5 | 1503 | 153.1 | 1263 |
+| ss_cold | 137.7 / 137.3 | 7.19 / 7.62 | 12.1 | 830  | 90.9  | 658  |
+| ff_hot  | 257.5 / 256.6 | 7.54 / 8.50 | 19.3 | 1846 | 199.0 | 1551 |
+| fs_hot  | 181.6 / 181.0 | 7.15 / 7.60 | 12.1 | 800  | 134.7 | 585  |
+| sf_hot  | 188.8 / 188.2 | 6.84 / 8.02 | 16.6 | 1279 | 135.5 | 1055 |
+
+`signoff run` prints the same figures in CI, and after `make test` they are in build/signoff/oshskewread/spec/table.md.
+
+## 4. Use
 
 The main job, the whole circuit at one corner (tt unless CORNER is given):
 
@@ -37,11 +78,11 @@ The tests, which build everything, run the project's own tests and then `signoff
 
 `make trip SKEW=2` runs the trip bench with 50 fixed-seed mismatch samples, and `make skew-sweep` runs it at S1, S2 and S3 and records every result, failures included, under runs/. `make read`, `make power`, `make rblcap`, `make decode` and `make pattern200` run one bench at CORNER.
 
-## 4. Tools
+## 5. Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy, and pytest for the tests. `.ci/run` installs what a registry serves and checks for the rest.
 
-## 5. Files
+## 6. Files
 
 The table lists where each part lives.
 
@@ -53,4 +94,4 @@ The table lists where each part lives.
 | tools/ | The pattern sequence, the generators of the stimulus and array files, and the pattern measurement |
 | tests/ | Tests of the measurement and the generators |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, design notes and the datasheet |
+| doc/ | Design review and design notes |
