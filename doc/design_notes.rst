@@ -30,7 +30,7 @@ Each entry below is a failure met while building the first cut, with its cause a
      - About 4,500 kit devices are evaluated at every time point, ngspice cuts the truncation tolerance to 1 when XSPICE devices are present, and the sparse solver is slow at this size.
      - The macro decks use KLU, xtrtol=7 (the usual tolerance), no operating point (uic, with the cells set by .ic and the controller in reset while the supplies settle), and in the pattern benches device bypass.
    * - The first rising CLK edge after time zero was not seen by a d_cosim counter in a trial deck.
-     - d_cosim takes its first input event as the initial state.
+     - Not looked into further. It is most likely the co-simulation taking its first input event as the initial state.
      - The controller is held in reset for the first clocks of every bench, so no access starts on that edge.
    * - The write bitlines in the column carried only the 32 full cells, about 51 fF instead of 95 fF at fs_hot.
      - The other 96 rows of the column have no full cell in the bench, and their pass-gate drains were left out.
