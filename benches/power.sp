@@ -26,6 +26,7 @@ XM CLK RST_N RE RA0 RA1 RA2 RA3 RA4 RA5 RA6 WE WA0 WA1 WA2 WA3 WA4 WA5 WA6 DIN0 
 XFF CLK DOUT 0 0 VDDO VDDO QFF sky130_fd_sc_hd__dfxtp_1
 CDOUT DOUT 0 20f
 
+.csparam vddc={vdd}
 .csparam twin0={tfirst+2*taccess}
 .csparam twin1={tfirst+8*taccess}
 * Solver settings for a run of some 4,500 kit devices. KLU and xtrtol, which
@@ -38,10 +39,18 @@ CDOUT DOUT 0 20f
 .tran 50p {tstop} uic
 
 .control
-save i(vsupr) i(vsupc) v(dout) v(clk)
+save i(vsupr) i(vsupc) v(dout) v(clk) v(rbl0) v(rbl1)
 run
 meas tran column_a avg i(vsupc) from=$&twin0 to=$&twin1
 meas tran rowpath_a avg i(vsupr) from=$&twin0 to=$&twin1
+
+* Both sectors must have read 1 in the window, or the current means nothing.
+meas tran rbl0_low min v(rbl0) from=$&twin0 to=$&twin1
+meas tran rbl1_low min v(rbl1) from=$&twin0 to=$&twin1
+meas tran dout_end find v(dout) at=$&twin1
+let half = vddc/2
+let missed_reads = (rbl0_low gt half) + (rbl1_low gt half) + (dout_end lt half)
+print missed_reads
 let column_ma = -1000*column_a
 let rowpath_ma = -1000*rowpath_a
 let idd_ma = 16*column_ma + rowpath_ma
