@@ -5,6 +5,7 @@ decode: read and write row paths with the controller
 
 .include control.spice
 .include column.spice
+.include array.spice
 
 * =============================================================================
 * Supply and controller
@@ -119,70 +120,18 @@ XLW14 WWL112 WWL113 WWL114 WWL115 WWL116 WWL117 WWL118 WWL119 wwl8
 XLW15 WWL120 WWL121 WWL122 WWL123 WWL124 WWL125 WWL126 WWL127 wwl8
 
 * =============================================================================
-* Column control loads, estimated
+* Column control loads
 * =============================================================================
-* Each control carries the gates that it drives in one column of the first-cut
-* asa, rblpre and wdrv, summed over 16 columns into one kit device a kind,
-* with source and drain on its rail. Each DIN_Q bit drives one column.
-
-XLPPCHB   VPWR PCH_B   VPWR VPWR sky130_fd_pr__pfet_01v8 w=40     l=0.15 ad=11.600 as=11.600 pd=80.58 ps=80.58
-XLNSAE    0    SAE     0    0    sky130_fd_pr__nfet_01v8 w=13.44  l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-XLPSAE    VPWR SAE     VPWR VPWR sky130_fd_pr__pfet_01v8 w=26.88  l=0.15 ad=7.795 as=7.795 pd=54.34 ps=54.34
-XLNSEL0   0    SEL0    0    0    sky130_fd_pr__nfet_01v8 w=38.72  l=0.15 ad=11.229 as=11.229 pd=78.02 ps=78.02
-XLPSEL0   VPWR SEL0    VPWR VPWR sky130_fd_pr__pfet_01v8 w=61.44  l=0.15 ad=17.818 as=17.818 pd=123.46 ps=123.46
-XLNEN0A   0    EN0A    0    0    sky130_fd_pr__nfet_01v8 w=40.32  l=0.15 ad=11.693 as=11.693 pd=81.22 ps=81.22
-XLNEN0B   0    EN0B    0    0    sky130_fd_pr__nfet_01v8 w=80.64  l=0.15 ad=23.386 as=23.386 pd=161.86 ps=161.86
-XLNEN1A   0    EN1A    0    0    sky130_fd_pr__nfet_01v8 w=40.32  l=0.15 ad=11.693 as=11.693 pd=81.22 ps=81.22
-XLNEN1B   0    EN1B    0    0    sky130_fd_pr__nfet_01v8 w=80.64  l=0.15 ad=23.386 as=23.386 pd=161.86 ps=161.86
-XLNWEN    0    WEN     0    0    sky130_fd_pr__nfet_01v8 w=64     l=0.15 ad=18.560 as=18.560 pd=128.58 ps=128.58
-XLPWEN    VPWR WEN     VPWR VPWR sky130_fd_pr__pfet_01v8 w=32     l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
+* The gates and wires of 16 columns, as the macro benches have them.
+XLOADS PCH_B SAE EN0A EN0B EN1A EN1B SEL0 WEN
++ DIN_Q0 DIN_Q1 DIN_Q2 DIN_Q3 DIN_Q4 DIN_Q5 DIN_Q6 DIN_Q7 DIN_Q8 DIN_Q9 DIN_Q10 DIN_Q11 DIN_Q12 DIN_Q13 DIN_Q14 DIN_Q15
++ VPWR 0 colloads16
 
 * READY into one flip-flop input
-XLNREADY  0    READY   0    0    sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLPREADY  VPWR READY   VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42   l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLNREADY  0    READY   0    0    sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a flip-flop input of the user's logic
+XLPREADY  VPWR READY   VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42   l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a flip-flop input of the user's logic
 
-XLND0     0    DIN_Q0  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD0     VPWR DIN_Q0  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND1     0    DIN_Q1  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD1     VPWR DIN_Q1  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND2     0    DIN_Q2  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD2     VPWR DIN_Q2  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND3     0    DIN_Q3  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD3     VPWR DIN_Q3  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND4     0    DIN_Q4  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD4     VPWR DIN_Q4  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND5     0    DIN_Q5  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD5     VPWR DIN_Q5  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND6     0    DIN_Q6  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD6     VPWR DIN_Q6  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND7     0    DIN_Q7  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD7     VPWR DIN_Q7  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND8     0    DIN_Q8  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD8     VPWR DIN_Q8  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND9     0    DIN_Q9  0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD9     VPWR DIN_Q9  VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND10    0    DIN_Q10 0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD10    VPWR DIN_Q10 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND11    0    DIN_Q11 0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD11    VPWR DIN_Q11 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND12    0    DIN_Q12 0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD12    VPWR DIN_Q12 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND13    0    DIN_Q13 0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD13    VPWR DIN_Q13 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND14    0    DIN_Q14 0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD14    VPWR DIN_Q14 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-XLND15    0    DIN_Q15 0    0    sky130_fd_pr__nfet_01v8 w=2.42   l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-XLPD15    VPWR DIN_Q15 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.84   l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26
-
-* control wires, 48 um along the columns plus the run from the controller
-CWPCH PCH_B  0 {15f*sw_fox_cap}
-CWSAE SAE    0 {15f*sw_fox_cap}
-CWSEL SEL0   0 {15f*sw_fox_cap}
-CWE0A EN0A   0 {15f*sw_fox_cap}
-CWE0B EN0B   0 {15f*sw_fox_cap}
-CWE1A EN1A   0 {15f*sw_fox_cap}
-CWE1B EN1B   0 {15f*sw_fox_cap}
-CWWEN WEN    0 {15f*sw_fox_cap}
+* wires of the controller's outputs to the decoders, write drivers and pin
 CWRDY READY  0 {5f*sw_fox_cap}
 CWRWL RWL_EN 0 {10f*sw_fox_cap}
 CWWWL WWL_EN 0 {10f*sw_fox_cap}

@@ -102,8 +102,8 @@ CDOUT dout 0 20f
 VSRC  vs   0    {vdd}
 RS0   vs   ps0  10k
 RS1   vs   ps1  10k
-XP0   rbl0 pg0 ps0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1   rbl1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP0   rbl0 pg0 ps0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the 10k source, not the device, sets the pull; off well before SAE
+XP1   rbl1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XP0, so both bitlines carry the same junction
 
 * =============================================================================
 * Trip search

@@ -62,6 +62,9 @@ Each entry below is a failure met while building the first cut, with its cause a
    * - In mismatch runs the trip search failed to close in 18 reads in five of 100 samples at sf_hot, and in one of 50 at S1 and S3 at tt.
      - Near the trip the differential of a read moves by up to 4 mV with the previous read's result, so the differential is not monotonic in the pull source there. The search kept each bracket end on the best differential of its side and aimed with a slope carried over from earlier reads, so the bracket could stop shrinking.
      - Each bracket end is the latest read on its side, and inside the bracket the pull source is bisected until the bracket spans 2 mV of differential. All 200 samples at sf_hot and tt then closed.
+   * - The pattern, read and power benches carried the other columns' gates on the control lines but no wire on them or on the controller's outputs, while the decoder check carried hand-written copies of both.
+     - The wire estimates were written into the decoder check alone, and its gate loads were copied by hand from an earlier cut of the sense latch.
+     - The generated column loads carry the control-line wires, the generated row path carries the wires of the controller's outputs, and the decoder check uses the same generated loads.
 
 2. Departures from the plan
 ---------------------------
