@@ -41,30 +41,30 @@ RWL_EN rises on the falling CLK edge and SAE on the next rising edge, so the CLK
 
 ## 3. Results
 
-The figures below come from the schematic (no layout is drawn yet), each from the named bench run through `signoff sim` at the corners given, on 2026-12-21. `signoff run` repeats every one of them in CI. The specification asks for extracted transistors in most of these rows, so none of them is signed off yet (signoff/pending).
+The figures below come from the schematic (no layout is drawn yet), from the `.ci/run` of this revision on 2026-12-21, which runs every bench through `signoff run` at the corners of its rows. The specification asks for extracted transistors in most of these rows, so none of them is signed off yet (signoff/pending).
 
 | Figure | Specification | Result | Run | Netlist |
 |--------|---------------|--------|-----|---------|
 | Failed reads, checkerboard and inverse with same-access write and read (66 checks) | 0 at every corner | 0 at tt, ss_cold, ff_hot, fs_hot and sf_hot | pattern, five corners | schematic |
-| Clock to valid output | at most 5 ns at every corner | 4.63 ns at ss_cold (tt 4.30, fs_hot 4.58, sf_hot 4.50, ff_hot 4.13) | pattern, five corners | schematic |
+| Clock to valid output | at most 5 ns at every corner | 4.68 ns at ss_cold (tt 4.31, fs_hot 4.62, sf_hot 4.54, ff_hot 4.13) | pattern, five corners | schematic |
 | Trip sigma at S2 | at most 12 mV at tt (stretch 8 mV) | 7.06 mV with sector 0 selected, 7.61 mV with sector 1 | trip, 50 samples at tt | schematic |
-| Read-0 margin, worst | at least 40 mV at every corner | 90.9 mV at ss_cold with sector 1 selected | trip (50 samples) and read, five corners | schematic |
-| Read-1 margin, worst | at least 40 mV at every corner | 585 mV at fs_hot with sector 1 selected | trip (50 samples) and read, five corners | schematic |
+| Read-0 margin, worst | at least 40 mV at every corner | 91.5 mV at ss_cold with sector 1 selected | trip (50 samples) and read, five corners | schematic |
+| Read-1 margin, worst | at least 40 mV at every corner | 560 mV at fs_hot with sector 1 selected | trip (50 samples) and read, five corners | schematic |
 | Read bitline capacitance, larger sector | under 60 fF | 52.7 fF at ss_cold (tt 47.3) | rblcap, five corners | schematic |
-| Macro supply current, read and write every access at 100 MHz | at most 3 mA at tt | 1.11 mA (column 0.058 mA x 16, row path 0.185 mA) | power at tt | schematic |
-| Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 3.01 ns | pattern200 at tt | schematic |
+| Macro supply current, read and write every access at 100 MHz | at most 3 mA at tt | 1.14 mA (column 0.058 mA x 16, row path 0.216 mA) | power at tt | schematic |
+| Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 3.05 ns | pattern200 at tt | schematic |
 
-The margins are built as the specification defines them, from the trip mean and sigma of 50 fixed-seed samples at S2 and the read bench's worst droop and smallest differential at the same corner, both taken as reference minus selected bitline at SAE (10% of its swing at the column). The table below gives them at each corner, with the sector that is worse. All come from the schematic, from the trip runs (50 samples a sector) and the read runs at each corner.
+The margins are built as the specification defines them, from the trip mean and sigma of 50 fixed-seed samples at S2 and the read bench's worst droop and smallest differential at the same corner, both taken as reference minus selected bitline at SAE (10% of its swing at the column). The table below gives them at each corner, with the sector that is worse, from the same run.
 
 | Corner | Trip mean, sector 0 / 1 (mV) | Trip sigma, sector 0 / 1 (mV) | Droop (mV) | Differential (mV) | Read-0 margin (mV) | Read-1 margin (mV) |
 |--------|-------------|------------|------|--------|-------|--------|
-| tt      | 206.5 / 205.8 | 7.06 / 7.61 | 18.5 | 1503 | 153.1 | 1263 |
-| ss_cold | 137.7 / 137.3 | 7.19 / 7.62 | 12.1 | 830  | 90.9  | 658  |
-| ff_hot  | 257.5 / 256.6 | 7.54 / 8.50 | 19.3 | 1846 | 199.0 | 1551 |
-| fs_hot  | 181.6 / 181.0 | 7.15 / 7.60 | 12.1 | 800  | 134.7 | 585  |
-| sf_hot  | 188.8 / 188.2 | 6.84 / 8.02 | 16.6 | 1279 | 135.5 | 1055 |
+| tt      | 206.5 / 205.8 | 7.06 / 7.61 | 18.4 | 1481 | 153.1 | 1241 |
+| ss_cold | 137.7 / 137.3 | 7.19 / 7.62 | 11.5 | 765  | 91.5  | 594  |
+| ff_hot  | 257.5 / 256.6 | 7.54 / 8.50 | 19.4 | 1840 | 199.0 | 1545 |
+| fs_hot  | 181.6 / 181.0 | 7.15 / 7.60 | 12.0 | 775  | 134.8 | 560  |
+| sf_hot  | 188.8 / 188.2 | 6.84 / 8.02 | 16.5 | 1246 | 135.6 | 1022 |
 
-`signoff run` prints the same figures in CI, and after `make test` they are in build/signoff/oshskewread/spec/table.md.
+After `make test` the same figures are in build/signoff/oshskewread/spec/table.md.
 
 ## 4. Use
 
