@@ -65,6 +65,18 @@ Each entry below is a failure met while building the first cut, with its cause a
    * - The pattern, read and power benches carried the other columns' gates on the control lines but no wire on them or on the controller's outputs, while the decoder check carried hand-written copies of both.
      - The wire estimates were written into the decoder check alone, and its gate loads were copied by hand from an earlier cut of the sense latch.
      - The generated column loads carry the control-line wires, the generated row path carries the wires of the controller's outputs, and the decoder check uses the same generated loads.
+   * - With the kit Liberty's delay from the CLK pin to a flip-flop output (1.53 ns at 1.62 V, from two clock-tree buffers and the clock-to-Q of dfrtp_1) on every controller output, access at ss_cold rose from 4.68 ns to about 5.4 ns.
+     - SAE came from a flip-flop clocked at E1, so the whole controller delay lay on the access path, and at ss it exceeds half a CLK period, so nothing registered at E0 could be used at the next falling edge.
+     - SAE is made in the row path from E1's CLK high phase by a kit clock gate, whose enable SAE_EN settles a half period ahead, and an AND-OR cell holds it until PCH_B falls. RWL_EN is a flip-flop output from E0 to E1, delayed behind the address. Access at ss_cold is 4.53 ns on the schematic.
+   * - A delay on the controller's input bridges, tried in place of the d_cosim delay, stopped the run with a time reversal in the Icarus shim.
+     - The delayed input events reach Icarus ahead of the analog time, and a rejected time step then moves back past them.
+     - The d_cosim model carries the delay, which also holds for delays longer than half a CLK period (decode at ss_cold with 1.53 ns).
+   * - With one delay cell on RWL_EN, the pattern at ss_cold failed 9 of 66 reads, all of them read-0s in sector 0 that returned 1.
+     - The sector enable rose at 2.21 ns after E0 and the predecoded lines settled at 2.37 ns, so rows of the old and passing addresses pulsed while the enable was already high, and their read ports, which hold 1, pulled RBL0 down. The decoder check did not see it, because its pulses stayed under 10% of the supply.
+     - Two delay cells (dlygate4sd1_1) on RWL_EN, so the enable trails the predecoded lines by about 0.25 ns at ss_cold. Pattern at ss_cold then gives 0 failed reads.
+   * - With the sector enable held back, the read-1 differential at ss_cold fell to 358 mV on the row whose address bits all change.
+     - The wordline of that row rises 2.6 to 2.9 ns after E0, and SAE reached the column 3.1 ns after E0, a window of about 0.5 ns.
+     - One delay cell between the clock gate and the AND-OR cell puts SAE about 0.5 ns later. The smallest read-1 differential at ss_cold is 577 mV, and access 4.53 ns.
 
 2. Departures from the plan
 ---------------------------

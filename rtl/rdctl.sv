@@ -16,7 +16,7 @@ module rdctl (
     output logic [15:0] DIN_Q,
     output logic        PCH_B,
     output logic        RWL_EN,
-    output logic        SAE,
+    output logic        SAE_EN,
     output logic        SEL0,
     output logic        EN0A,
     output logic        EN0B,
@@ -47,7 +47,7 @@ module rdctl (
     // third phase is idle with READY high, and may hold the next E0.
 
     logic phase0, phase1, phase2;
-    logic re_q, we_q;
+    logic we_q;
     logic start;
 
     assign start = READY && (RE || WE);
@@ -68,13 +68,11 @@ module rdctl (
     // idle decoder and the write drivers do not toggle.
     always_ff @(posedge CLK or negedge rst_n_sync)
         if (!rst_n_sync) begin
-            re_q  <= 1'b0;
             we_q  <= 1'b0;
             RA_Q  <= '0;
             WA_Q  <= '0;
             DIN_Q <= '0;
         end else if (start) begin
-            re_q <= RE;
             we_q <= WE;
             if (RE) RA_Q <= RA;
             if (WE) begin
@@ -115,33 +113,26 @@ module rdctl (
     // =========================================================================
     // Cycle outputs
     // =========================================================================
-    // Every output but RWL_EN comes straight from its own flip-flop.
+    // Every output comes straight from its own flip-flop. RWL_EN and SAE_EN
+    // are high from a read's E0 to E1. The row path delays RWL_EN so that it
+    // reaches the decoder after the address, and SAE_EN is the enable of the
+    // clock gate that makes SAE from E1's high phase.
 
     always_ff @(posedge CLK or negedge rst_n_sync)
         if (!rst_n_sync) begin
             READY  <= 1'b0;
             PCH_B  <= 1'b0;
-            SAE    <= 1'b0;
+            RWL_EN <= 1'b0;
+            SAE_EN <= 1'b0;
             WWL_EN <= 1'b0;
             WEN    <= 1'b0;
         end else begin
             READY  <= !(start || phase0 || phase1);
             PCH_B  <= start || phase0;
-            SAE    <= phase0 && re_q;
+            RWL_EN <= start && RE;
+            SAE_EN <= start && RE;
             WWL_EN <= phase0 && we_q;
             WEN    <= start ? WE : (WEN && !phase2);
         end
-
-    // read wordline enable
-    // RWL_EN is the AND of a falling-edge flag set halfway through phase0 and
-    // the phase0 flag itself. The two never switch on the same edge, so the
-    // gate cannot glitch and RWL_EN falls exactly as SAE rises.
-    logic rwl_arm;
-
-    always_ff @(negedge CLK or negedge rst_n_sync)
-        if (!rst_n_sync) rwl_arm <= 1'b0;
-        else             rwl_arm <= phase0 && re_q;
-
-    assign RWL_EN = rwl_arm && phase0;
 
 endmodule

@@ -13,7 +13,7 @@ module rdctl_cosim (
     input  logic [0:17] request,    // CLK RST_N RE RA0..RA6 WE WA0..WA6
     input  logic [0:17] payload,    // DIN0..DIN15 SKEW0 SKEW1
     output logic [0:29] registered, // RA_Q0..RA_Q6 WA_Q0..WA_Q6 DIN_Q0..DIN_Q15
-    output logic [0:10] cycle       // PCH_B RWL_EN SAE SEL0 EN0A EN0B EN1A EN1B WEN WWL_EN READY
+    output logic [0:10] cycle       // PCH_B RWL_EN SAE_EN SEL0 EN0A EN0B EN1A EN1B WEN WWL_EN READY
 );
 
     logic [6:0]  ra, wa, ra_q, wa_q;
@@ -47,7 +47,7 @@ module rdctl_cosim (
         .DIN_Q  (din_q),
         .PCH_B  (cycle[0]),
         .RWL_EN (cycle[1]),
-        .SAE    (cycle[2]),
+        .SAE_EN (cycle[2]),
         .SEL0   (cycle[3]),
         .EN0A   (cycle[4]),
         .EN0B   (cycle[5]),
