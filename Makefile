@@ -9,12 +9,19 @@ SKEW    ?= 2
 SAMPLES ?= 50
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-JOBS    ?= $(shell nproc)
+RUN_GB  ?= 4
+# A whole-macro run holds up to 3.6 GB, so the runs at once are bounded by
+# the free memory as well as by the cores.
+ifndef JOBS
+JOBS    := $(shell awk -v cores=$$(nproc) -v size=$(RUN_GB) '/^MemAvailable/ { jobs = int($$2 / 1048576 / size); \
+             if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+endif
+CROSSINGS := ss_hot,ff_cold,ff_low_hot,fs_cold,sf_cold,ss_cold_lowrc,ff_hot_highrc
 RUNS    := runs
 
-.PHONY: all rtl stimulus pattern pattern200 trip skew-sweep read power rblcap decode unit test clean
+.PHONY: all rtl layout lvs pex layout-plot stimulus pattern pattern200 trip skew-sweep crossings read power rblcap decode unit test clean
 
-all: rtl
+all: rtl layout
 
 # =============================================================================
 # Build
@@ -26,6 +33,28 @@ build/rdctl.vvp: rtl/rdctl_cosim.sv rtl/rdctl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/rdctl_cosim.sv rtl/rdctl.sv
 
+# The drawn slice, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl layout/asa.tcl layout/bits.tcl layout/rblpre.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -n 20 build/layout/slice.log; exit 1; }
+	! grep -q '^Error' build/layout/slice.log || { grep '^Error' build/layout/slice.log; rm -f $@; exit 1; }
+	test -s $@
+
+lvs: layout
+	$(SIGNOFF) run signoff/slice.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) extract signoff/slice.toml slice
+
+# The layout plot in doc/ is committed; this remakes it.
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
+
 # The stimulus files are committed; this remakes them from the sequence.
 stimulus:
 	$(PYTHON) -m tools.stimulus
@@ -34,14 +63,14 @@ stimulus:
 # Benches at one corner
 # =============================================================================
 
-pattern pattern200 read power rblcap decode: rtl
+pattern pattern200 read power rblcap decode: rtl layout
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $@ --corner $(CORNER)
 
-trip:
+trip: layout
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$(SKEW)
 
 # Every setting is recorded, a failing one too.
-skew-sweep:
+skew-sweep: layout
 	mkdir -p $(RUNS)
 	for skew in 1 2 3; do \
 	  record=$(RUNS)/skew_sweep_$(CORNER)_s$$skew.txt; \
@@ -50,6 +79,18 @@ skew-sweep:
 	  echo "# exit status $$?" >> $$record; \
 	done
 
+# Crossings of supply, temperature and passives that the sign-off corners leave
+# out, run once outside CI. Every record keeps its command and exit status.
+crossings: rtl layout
+	mkdir -p $(RUNS)/crossings
+	run() { record=$(RUNS)/crossings/$$1.txt; shift; \
+	  echo "# make crossings: signoff sim -j $(JOBS) runs/crossings.toml $$*" > $$record; \
+	  $(SIGNOFF) sim -j $(JOBS) runs/crossings.toml "$$@" --out build/crossings/$$(basename $$record .txt) >> $$record 2>&1; \
+	  echo "# exit status $$?" >> $$record; }; \
+	run trip trip --corner $(CROSSINGS) --samples 0 --at sector=0,1; \
+	run read read --corner $(CROSSINGS); \
+	run pattern pattern --corner ss_hot,ff_cold
+
 # =============================================================================
 # Tests and sign-off
 # =============================================================================
@@ -57,10 +98,10 @@ skew-sweep:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl layout unit
 	set -o pipefail; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -2,7 +2,11 @@
 * trip_load.spice  read ports of one sector outside the slice
 * -----------------------------------------------------------------------------
 * Word lines are low and the cells hold 1, the leakier state, which also
-* keeps the node between the two devices tied down.
+* keeps the node between the two devices tied down. The read port is
+* included here for the slice's own configuration, which lists only the
+* drawn slice; where rdport is a listed cell, its own netlist serves.
+
+.include ../cells/rdport.spice
 
 .subckt sectorports RBL VDD VSS
 XP00 RBL VSS VDD VSS rdport
