@@ -20,14 +20,25 @@ CWC  RBL WBLB {0.5f*sw_fox_cap}
 CNB  RBL RBLN {0.5f*sw_fox_cap}
 .ends rblwire
 
+* The 60 pitches outside the drawn slice, whose own four pitches and latch
+* wiring come from its extraction.
+.subckt rblwire60 RBL WBL WBLB RBLN VSS
+CSH  RBL VSS  {21.094f*sw_fox_cap}
+CWT  RBL WBL  {0.469f*sw_fox_cap}
+CWC  RBL WBLB {0.469f*sw_fox_cap}
+CNB  RBL RBLN {0.469f*sw_fox_cap}
+.ends rblwire60
+
 * =============================================================================
 * Wordline loads of the other columns
 * =============================================================================
 * One wide gate stands for the same gate in each of the other columns, since
 * its gate capacitance scales with width. The 48 um of row wire (16 cells of
-* about 3 um) adds 8 fF. Sizes are written out, because a parameter on a
-* subcircuit makes ngspice expand the kit device once more for each instance
-* and slows the setup of the whole macro by an order of magnitude.
+* about 3 um) adds 8 fF, or 7.5 fF on the rows of the drawn slice, whose
+* extraction holds the critical column's share. Sizes are written out,
+* because a parameter on a subcircuit makes ngspice expand the kit device
+* once more for each instance and slows the setup of the whole macro by an
+* order of magnitude.
 
 .subckt rwlload15 WL VSS
 XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=0.915 as=1.320 pd=10.65 ps=18.90 $ 15 read-port upper gates
@@ -38,6 +49,16 @@ CW  WL VSS {8f*sw_fox_cap}
 XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=16.5 l=0.15 ad=2.400 as=4.800 pd=25.2 ps=50.4 $ 30 write pass gates
 CW  WL VSS {8f*sw_fox_cap}
 .ends wwlload15
+
+.subckt rwlload15d WL VSS
+XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=0.915 as=1.320 pd=10.65 ps=18.90 $ as rwlload15
+CW  WL VSS {7.5f*sw_fox_cap}
+.ends rwlload15d
+
+.subckt wwlload15d WL VSS
+XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=16.5 l=0.15 ad=2.400 as=4.800 pd=25.2 ps=50.4 $ as wwlload15
+CW  WL VSS {7.5f*sw_fox_cap}
+.ends wwlload15d
 
 .subckt wwlload16 WL VSS
 XG  VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 ad=2.560 as=5.120 pd=26.88 ps=53.76 $ 32 write pass gates, for rows with no full cell here

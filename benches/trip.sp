@@ -87,8 +87,8 @@ RWBLB wblb 0   1k
 
 XL0   rbl0 vdd 0 sectorports
 XL1   rbl1 vdd 0 sectorports
-XW0   rbl0 0 0 0 0 rblwire
-XW1   rbl1 0 0 0 0 rblwire
+XW0   rbl0 0 0 0 0 rblwire60
+XW1   rbl1 0 0 0 0 rblwire60
 
 * DOUT into a flip-flop input and its wire
 XFF   0 dout 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
@@ -100,9 +100,9 @@ CDOUT dout 0 20f
 * One pass device on each bitline keeps the loads equal. Only the selected
 * side is pulsed. The control section sets VSRC before each pull.
 VSRC  vs   0    {vdd}
-RS0   vs   ps0  10k
-RS1   vs   ps1  10k
-XP0   rbl0 pg0 ps0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the 10k source, not the device, sets the pull; off well before SAE
+RS0   vs   ps0  2k
+RS1   vs   ps1  2k
+XP0   rbl0 pg0 ps0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the 2k source, not the device, sets the pull; off well before SAE, since a weaker source leaves the search at the bottom of its range, where this device still conducts at SAE
 XP1   rbl1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XP0, so both bitlines carry the same junction
 
 * =============================================================================

@@ -121,3 +121,70 @@ A second reading of the plan and the specification, without simulation, raised f
      - moderate
      - The datasheet gives the CLK high time as 45% to 55% of the period. The pattern, read and power benches run at the longest high time, 55%. The flow is to constrain the half-period paths at both limits.
      - pattern, read and power; flow (not built yet; listed as pending).
+
+3. Review of the first cut
+--------------------------
+
+The landed first cut was read as a design review: its netlists, benches and configuration, a clean clone's CI run, and a read at ss_cold with the latch's inner nodes plotted. The cycle, the steering, the kick-back handling and the trip bench held. The table gives the three faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Every controller output took 0.8 ns at every corner, with no clock tree. The kit Liberty gives 1.53 ns from the CLK pin to a dfrtp_1 output through two clock-tree buffers at ss_n40C_1v60, so access at ss_cold went from 4.68 ns to about 5.4 ns. At tt the 0.8 ns bridge was near the real 0.77 ns.
+     - serious
+     - The controller's d_cosim delay is the Liberty figure of its corner (1.53 ns at 1.62 V, 0.77 ns at tt, 0.53 ns at 1.98 V), until the flow gives the routed delays. The cycle was changed to absorb it (section 4).
+     - pattern access_ns at every corner.
+   * - 19
+     - The supply-current figure left out the controller's own flip-flops and clock tree, because the co-simulated controller draws no current.
+     - moderate
+     - The README says so beside the figure. The flow's power report is to add the controller's current through a project goal.
+     - flow (not built yet; listed as pending).
+   * - 20
+     - A whole-macro run holds about 2.8 to 3.6 GB. Eight at once on this 23 GB machine got one killed for memory, which reads as not measured.
+     - moderate
+     - make test and make crossings give signoff a -j bounded by the free memory at 4 GB a run as well as by the cores.
+     - the CI run and make crossings.
+
+4. Review of the cycle change
+-----------------------------
+
+The change of section 3's fix (SAE from a clock gate, RWL_EN delayed behind the address) was read before it was built by a reviewer who had no part in it and got only the specification and the changed plan. The reviewer worked the timing from the kit Liberty, with short runs of the kit cells, and reported the four faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - With SAE lasting only E1's CLK high time, a 45% high time gives a 1.08 ns pulse at ss_cold, against about 1.1 ns from SAE to DOUT, so the latch could release before the output latch is set.
+     - serious
+     - An AND-OR cell (a21o_4) is set by the gated clock and holds SAE until PCH_B falls, as in the first cut. It also drives the SAE line in place of buf_8.
+     - pattern at every corner (55% high time); the logic bench and the flow at 45% (not built yet; listed as pending).
+   * - 22
+     - The real-number model and the logic bench would keep the first cut's SAE, from a flip-flop at E1, and miss the clock gate.
+     - moderate
+     - The model is to gate its SAE from the clock with the delay of a block run, and the logic bench is to check SAE_EN and RWL_EN.
+     - model and logic (not built yet; listed as pending).
+   * - 23
+     - The 200 MHz bitline window does not scale with the clock, so it is the 100 MHz window less 1.25 ns, about 0.15 ns at tt rather than the 0.5 ns the plan gave.
+     - minor
+     - The figure is corrected. The stretch row is run and its result recorded.
+     - pattern200 at tt.
+   * - 24
+     - The plan's wordline times left out the decoder (rise about 2.6 ns at ss, fall about 5.1 ns) and claimed a gain in window at ss_cold that is not there.
+     - minor
+     - The budget is restated from the runs. The read bench was run at ss_cold and ff_hot before the change was kept.
+     - read at ss_cold and ff_hot.
+
+The reviewer also checked, and found sound: the Liberty sums behind the controller delays, the clock gate's setup, hold and glitch cases at 45%, 50% and 55% high time, the decoder race with kit gates at every corner (thin at ff), precharge overlap, back-to-back accesses, a write and a read in one access, reset and the first access, and the supply current. The decoder race at ss_cold turned out worse in the macro than with kit gates, and was mended with a second delay cell (design notes).

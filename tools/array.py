@@ -54,8 +54,8 @@ def column():
             lines.append(f"XP{row} RBL{row >> 6} RWL{row} QF{row >> 6} VSS rdport")
     lines += ["", "* write driver and wires",
               "XWDRV DIN WEN WBL WBLB VPWR VSS wdrv",
-              "XRW0 RBL0 WBL WBLB RBLN0 VSS rblwire",
-              "XRW1 RBL1 WBL WBLB RBLN1 VSS rblwire",
+              "XRW0 RBL0 WBL WBLB RBLN0 VSS rblwire60",
+              "XRW1 RBL1 WBL WBLB RBLN1 VSS rblwire60",
               "XWW WBL WBLB VSS wblwire",
               "XWL WBL WBLB VSS wblload",
               ".ends column", ""]
@@ -65,11 +65,15 @@ def column():
 def rows():
     """Wordline loads of the other 15 columns; rows with no full cell here carry the 16th column's write gates too."""
     ports = [f"RWL{row}" for row in range(128)] + [f"WWL{row}" for row in range(128)] + ["VSS"]
-    lines = ["* " + "=" * 77, "* Wordline loads", "* " + "=" * 77, ""]
+    slice_rows = [sequence.address(sector, local) for sector in (0, 1) for local in SLICE_ROWS]
+    lines = ["* " + "=" * 77, "* Wordline loads", "* " + "=" * 77,
+             "* The rows of the drawn slice take the loads without this column's share of",
+             "* row wire, which its extraction holds.", ""]
     lines += wrapped([".subckt", "rowloads", *ports])
     for row in range(128):
-        lines.append(f"XLR{row} RWL{row} VSS rwlload15")
-        lines.append(f"XLW{row} WWL{row} VSS wwlload{15 if row in accessed() else 16}")
+        drawn = "d" if row in slice_rows else ""
+        lines.append(f"XLR{row} RWL{row} VSS rwlload15{drawn}")
+        lines.append(f"XLW{row} WWL{row} VSS wwlload{15 if row in accessed() else 16}{drawn}")
     return lines + [".ends rowloads", ""]
 
 
@@ -99,7 +103,9 @@ def colloads(count):
              "* Each device has the summed gate width and area of that pin's gates in one",
              "* column, times the number of columns, with source and drain on its rail.",
              "* Each control line also carries its wire, 48 um along the columns and the",
-             "* run from the controller, estimated at 15 fF.", ""]
+             "* run from the controller, estimated at 15 fF. The lines that enter the",
+             "* drawn slice carry 0.5 fF less for each simulated column, since its",
+             "* extraction holds that column's 3 um of each.", ""]
     lines += wrapped([".subckt", name, *pins, *data, "VDD", "VSS"])
     for cell, cell_pins in CONTROLS.items():
         for pin in cell_pins:
@@ -112,7 +118,8 @@ def colloads(count):
                                  f"w={total:.3f} l={length:.3f} ad={total * 0.29:.3f} as={total * 0.29:.3f} "
                                  f"pd={2 * (total + 0.29):.3f} ps={2 * (total + 0.29):.3f}"
                                  f" $ {pin} gates of {cell} in {columns} column" + "s" * (columns > 1))
-    lines += [f"CW{pin} {pin} VSS {{15f*sw_fox_cap}}" for pin in pins]
+    drawn = {pin for cell in ("asa", "rblpre") for pin in CONTROLS[cell]}
+    lines += [f"CW{pin} {pin} VSS {{{15 - 0.5 * (sequence.WIDTH - count) * (pin in drawn):g}f*sw_fox_cap}}" for pin in pins]
     return lines + [f".ends {name}", ""]
 
 

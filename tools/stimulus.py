@@ -43,18 +43,22 @@ def pwl(changes):
     return " ".join(points)
 
 
-def cell_node(column, row):
+def cell_nodes(column, row):
+    """The (Q, QB) nodes of a cell. The slice's cells are those of its flat extraction, which joins names with _."""
     local = row & 63
-    inside = f"xslice.xc{row >> 6}{local}" if local < 4 else f"xb{row}"
-    return f"xm.xcol{column}.{inside}"
+    if local < 4:
+        inside = f"xslice.xc{row >> 6}{local}_"
+    else:
+        inside = f"xb{row}."
+    return f"xm.xcol{column}.{inside}q", f"xm.xcol{column}.{inside}qb"
 
 
 def initial_conditions(name):
     lines = ["", "* stored data at time zero"]
     for column, cells in sequence.initial_cells(name).items():
         for row, bit in sorted(cells.items()):
-            node = cell_node(column, row)
-            lines.append(f".ic v({node}.q)={{{bit}*vdd}} v({node}.qb)={{{1 - bit}*vdd}}")
+            q, qb = cell_nodes(column, row)
+            lines.append(f".ic v({q})={{{bit}*vdd}} v({qb})={{{1 - bit}*vdd}}")
     return lines
 
 
