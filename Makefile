@@ -9,7 +9,7 @@ SKEW    ?= 2
 SAMPLES ?= 50
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-RUN_GB  ?= 4
+RUN_GB  ?= 3.6
 # A whole-macro run holds up to 3.6 GB, so the runs at once are bounded by
 # the free memory as well as by the cores.
 ifndef JOBS

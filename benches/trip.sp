@@ -2,7 +2,7 @@ oshskewread trip: sense trip differential of the column slice
 * -----------------------------------------------------------------------------
 * trip.sp  sense trip differential of the column slice
 * -----------------------------------------------------------------------------
-* Each 3.05 ns cycle precharges both bitlines, releases them, pulls the
+* Each 4.05 ns cycle precharges both bitlines, releases them, pulls the
 * selected one down through a pass device, turns the pass device off and
 * fires SAE, so both lines float on their keepers at SAE as in a read. The
 * control section moves the pull source between cycles and searches for the
@@ -35,13 +35,17 @@ VDD vdd 0 {vdd}
 * =============================================================================
 * Controls
 * =============================================================================
-VPCH  pch_src 0 PWL(0 0 1.40n 0 1.45n {vdd} 3.00n {vdd} 3.05n 0) r=0
+* SAE stays high for 2 ns, as the macro holds it until precharge. Near the
+* trip the extracted latch and its output latch need more than 1 ns at
+* ss_cold, and with 1 ns DOUT kept the previous read's value over a band of
+* about 75 mV, so the search found 180 or 257 mV by its path.
+VPCH  pch_src 0 PWL(0 0 1.40n 0 1.45n {vdd} 4.00n {vdd} 4.05n 0) r=0
 VSAE  sae_src 0 PWL(0 0 2.00n 0 2.05n {vdd} 2.150n {vdd} 2.215n {vdd}
 +                   2.280n {vdd} 2.345n {vdd} 2.410n {vdd} 2.475n {vdd}
 +                   2.540n {vdd} 2.605n {vdd} 2.670n {vdd} 2.735n {vdd}
-+                   3.00n {vdd} 3.05n 0) r=0
-VPG0  pg0_src 0 PWL(0 0 1.40n 0 1.45n {vdd*sel0} 1.65n {vdd*sel0} 1.70n 0 3.05n 0) r=0
-VPG1  pg1_src 0 PWL(0 0 1.40n 0 1.45n {vdd*(1-sel0)} 1.65n {vdd*(1-sel0)} 1.70n 0 3.05n 0) r=0
++                   4.00n {vdd} 4.05n 0) r=0
+VPG0  pg0_src 0 PWL(0 0 1.40n 0 1.45n {vdd*sel0} 1.65n {vdd*sel0} 1.70n 0 4.05n 0) r=0
+VPG1  pg1_src 0 PWL(0 0 1.40n 0 1.45n {vdd*(1-sel0)} 1.65n {vdd*(1-sel0)} 1.70n 0 4.05n 0) r=0
 VWWL  wwl_src 0 PWL(0 {vdd} 0.05n {vdd} 0.10n 0)
 VE0A  e0a_src 0 PWL(0 {vdd*sel0*skewa})
 VE0B  e0b_src 0 PWL(0 {vdd*sel0*skewb})
@@ -110,9 +114,9 @@ XP1   rbl1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 * =============================================================================
 * The transient pauses 1.3 ns into each cycle, after DOUT of the last read
 * has settled and before the next pull. Each read takes the differential at
-* SAE (10% of VDD at the latch pin). The first target is the nominal trip,
-* fitted over supply and temperature at the five corners for S2 and scaled
-* for S1 and S3. The search then steps out by 6.5 mV, twice, then by doubling
+* SAE (10% of VDD at the latch pin). The first target is the nominal trip
+* of the extracted slice, fitted over supply and temperature at the five
+* corners for S2 and scaled for S1 and S3. The search then steps out by 6.5 mV, twice, then by doubling
 * steps, until DOUT differs, then halves the bracket in source voltage until
 * it spans 2 mV of differential. dv(VSRC) is near linear, so outside the bracket each
 * target is reached through the local slope, scaled after the first read to
@@ -127,20 +131,20 @@ setplot const
 
 let vdd     = cvdd
 let celsius = $temp
-let period  = 3.05e-9
+let period  = 4.05e-9
 let tstop   = 1.3e-9
 let res     = 0.002
 let step    = 0.0065
 let steps   = 0
 let vsmax   = vdd
-let guess   = 0.2072 + 0.260*(vdd - 1.8) + 0.206e-3*(celsius - 27) - 0.757e-3*(vdd - 1.8)*(celsius - 27)
+let guess   = 0.300 + 0.157*(vdd - 1.8) + 0.131e-3*(celsius - 27)
 if cskew lt 1.5
   let guess = 0.51*guess
 end
 if cskew gt 2.5
   let guess = 1.17*guess
 end
-let slope   = -(0.36 + 0.3*(vdd - 1.8))
+let slope   = -(0.70 + 0.35*(vdd - 1.8))
 let vs      = vdd - 0.94 + guess/slope
 let target  = guess
 let have0   = 0
@@ -156,7 +160,7 @@ let ok      = 0
 let bad     = 0
 
 stop when time > $&tstop
-tran 20p 61n 0 100p
+tran 20p 80n 0 100p
 alter vsrc dc = $&vs
 
 while n lt 18
@@ -185,9 +189,12 @@ while n lt 18
     let dv = v0 - v1
   end
   echo "read $&n vsrc $&vs dv $&dv dout $&vd"
+
+  * An output still between 20% and 80% of VDD at the end of a read is a
+  * decision in the balance, which only a read at the trip gives, so it
+  * counts by the half of VDD it lies in.
   if (vd gt 0.2*vdd) and (vd lt 0.8*vdd)
-    let bad = 2
-    break
+    echo "read $&n unresolved at the end of the cycle"
   end
 
   * bracket

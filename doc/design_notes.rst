@@ -77,6 +77,12 @@ Each entry below is a failure met while building the first cut, with its cause a
    * - With the sector enable held back, the read-1 differential at ss_cold fell to 358 mV on the row whose address bits all change.
      - The wordline of that row rises 2.6 to 2.9 ns after E0, and SAE reached the column 3.1 ns after E0, a window of about 0.5 ns.
      - One delay cell between the clock gate and the AND-OR cell puts SAE about 0.5 ns later. The smallest read-1 differential at ss_cold is 577 mV, and access 4.53 ns.
+   * - With the extracted slice, the trip search stopped with DOUT still 0 at the largest pull.
+     - The drawn bitline carries about 27 fF of wiring, so the 10 kohm pull source no longer reached the trip in its 0.2 ns pulse. With 5 kohm the search ended at the bottom of its range, where the pass device is still on at SAE, and gave trips up to 47 mV low.
+     - A 2 kohm source. 2 and 3.3 kohm then agree within 0.3 mV at ss_cold, and the schematic trip does not move with the source (135 to 137 mV).
+   * - With the extracted slice, the trip found depended on the search's path: 180 or 257 mV at ss_cold, 228 or 260 mV at fs_hot, with first targets 80 mV apart. The schematic gave 135 and 137 mV.
+     - Near the trip the extracted latch and its output latch need more than the bench's 1 ns of SAE at ss_cold, so DOUT kept the previous read's value over a band of about 75 mV.
+     - The trip bench holds SAE high for 2 ns, as the macro holds it until precharge, in a 4.05 ns cycle. The two paths then agree within 4.4 mV at ss_cold and 0.2 mV at fs_hot.
 
 2. Departures from the plan
 ---------------------------
@@ -87,3 +93,39 @@ The first cut differs from the plan in the following points, each forced by a si
 - The S2 skew is three branch units against four input units, not two against eight, because the trip floor of 125 mV at ss_cold needs it. S1 is one unit and S3 four.
 - rblpre has a VSS pin for the keeper gates, which the plan's port list lacks.
 - The controller's d_cosim wrapper has two input and two output ports of at most 32 bits. The Icarus shim keeps each port in one 32-bit word, and a 36-bit port hung ngspice. d_cosim itself still sees one input vector and one output vector.
+
+3. Read access at ss_cold
+-------------------------
+
+The table splits the time from E1 to DOUT in the read bench at ss_cold with the extracted first-cut latch layout (sector 1 read-0 of the second access, 2026-12-22), from the E1 edge at the CLK pin to the signal's half swing unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Stage
+     - Time after E1 (ns)
+     - Share (ns)
+   * - Clock-tree root and clock gate (gated clock)
+     - 0.24
+     - 0.24
+   * - Delay cell of the read window
+     - 0.44
+     - 0.20
+   * - AND-OR driver onto the SAE line of 16 columns
+     - 0.80
+     - 0.36
+   * - Local SAE buffer in the latch (SAEL)
+     - 1.12
+     - 0.32
+   * - Latch decision (OUT1 falls)
+     - 1.52
+     - 0.40
+   * - Output latch reset (RSTB falls, then QB rises)
+     - 2.16
+     - 0.64
+   * - DOUT within 10% of its rail
+     - 2.38
+     - 0.22
+
+The controller's own delay does not lie on this path, because SAE is gated from the clock. With the schematic latch the same read gives access 4.53 ns at worst over the pattern, and with the extracted first-cut layout 5.31 ns, because its wiring puts about 28 fF on each latch output and 36 fF on each X node, which the local buffer, the decision and the output latch all see.

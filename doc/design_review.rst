@@ -149,7 +149,7 @@ The landed first cut was read as a design review: its netlists, benches and conf
    * - 20
      - A whole-macro run holds about 2.8 to 3.6 GB. Eight at once on this 23 GB machine got one killed for memory, which reads as not measured.
      - moderate
-     - make test and make crossings give signoff a -j bounded by the free memory at 4 GB a run as well as by the cores.
+     - make test and make crossings give signoff a -j bounded by the free memory at 3.6 GB a run as well as by the cores.
      - the CI run and make crossings.
 
 4. Review of the cycle change

@@ -7,49 +7,58 @@ namespace eval asa {
     # ========================================================================
     # Floor plan
     # ========================================================================
-    # Drawn about the core's centre (x) and the block's centre line (y), then
-    # shifted by (ox, oy) so that the lower-left corner sits at the origin.
-    variable ox        57.5
-    variable oy        28.5
-    variable xleft    -57.5
-    variable xright    12.4
+    # Drawn about the array's centre (x) and the block's centre line (y),
+    # then shifted by (ox, oy) so that the lower-left corner sits at the
+    # origin. From right to left: input array, line channel, core rows,
+    # output logic.
+    variable ox        53.5
+    variable oy        18.7
+    variable xleft    -53.5
+    variable xright    11.2
 
     # vertical plan of the upper half, side 1 (the lower half is its mirror)
-    # Track zones: G array gates, A array sources and drains, B nfet gates,
-    # C nfet sources and drains with pfet gates, D pfet sources and drains.
+    # Zones G, B, A and C share one grid of metal3 levels from the centre
+    # out: G array gates, B nfet gates (logic nfet sources and drains), A
+    # nfet sources and drains, C pfet and logic gates. Zone D holds the pfet
+    # sources and drains of the core, zone L those of the logic, whose pfet
+    # row sits lower because its gates need fewer levels.
     variable pitch     0.68     ;# metal3 track pitch
-    variable arraylo   1.9      ;# array row, gate contacts toward the centre
     variable zone
-    array set zone {G 0.9  A 3.25  B 8.25  C 14.1  D 22.65}
-    variable railab    7.45     ;# VSS rail between array and device rows
-    variable nrow      11.0     ;# nfet row, diffusion edge nearest the centre
-    variable prow      19.6     ;# pfet row, diffusion edge nearest the centre
-    variable railvdd   26.85
-    variable ntapy     25.95
-    variable nwell     {19.05 26.45}
-    variable wellx     {-55.8 6.4}
+    array set zone {G 0.9  B 0.9  A 0.9  C 0.9  D 12.85  L 11.85}
+    variable arraylo   1.9      ;# array row, gate contacts toward the centre
+    variable nrow      3.65     ;# nfet rows, diffusion edge nearest the centre
+    variable prow      9.8      ;# core pfet row, diffusion edge nearest the centre
+    variable lprow     8.45     ;# logic pfet row
+    variable railab    11.05    ;# VSS rail over the pfet rows
+    variable railvdd   17.05
+    variable ntapy     16.15
+    variable nwell     {9.25 16.65}
+    variable lwell     7.9      ;# lower edge of the well under the logic
+    variable wellx     {-51.9 -18.6}
+    variable wellstep  -33.5    ;# where the logic well steps down
+    variable vddline   10.0     ;# joins the two VDD rails
 
     # ========================================================================
     # Track levels, upper half
     # ========================================================================
     # Core nets of the lower half take the same level with sides 0 and 1
     # exchanged. No X track runs beside an OUT track or the other X track,
-    # because coupling between them shifts the trip. Logic nets are listed
-    # for each half.
+    # because coupling between them shifts the trip. Level 4 lies too close
+    # to the core nfets for their columns, so it carries an array-only net.
     variable core {
         G {RBL1 0}
-        A {X1 0  TAIL 1  X0 2  M1B 3  M0B 4  M1A 5}
-        B {EN1A 0  OUT0 1  EN1B 2  X1 3}
-        C {OUT1 0  M1A 1  M1B 2  X1 3  TAIL 4  OUT0 5  VSS 6  SAEL 7}
-        D {OUT1 0  M1A 1  X1 2  TAIL 3  M1B 4  OUT0 5}
+        B {EN1A 0  OUT0 1  EN1B 2  D1 3}
+        A {X0 4  M0B 5  TAIL 6  M1A 7  X1 8  M1B 9  OUT1 10}
+        C {SAEL 11  OUT0 12}
+        D {OUT0 0  M1A 1  OUT1 2  M1B 3  X1 4  TAIL 5  D1 0}
     }
     variable logic {
-         1 B {D1 1  D0 3  SETB 1  RSTB 1  Q 1  QB 1  DOUT 1}
-         1 C {D1 0  OUT1 0  D0 1  SEL0 2  Q 3  SEL1 4  SETB 5  OUT0 5  QB 6  RSTB 7}
-         1 D {D1 0  D0 3  Q 0  QB 0  DOUT 0  SETPA 1  RSTPA 1  SETB 2  RSTB 2}
-        -1 B {SAEL 1  SAEB 1  SEL1 1}
-        -1 C {SAEB 0  SAE 1  SEL0 2  SAEL 7}
-        -1 D {SAEL 0  SEL1 0  SAEB 1}
+         1 B {SETB 1  Q 1  QB 1  DOUT 1}
+         1 C {D1 6  RSTB 6  D0 7  QB 7  SETB 8  Q 8  SEL1 9  SEL0 10}
+         1 L {Q 0  QB 0  DOUT 0  SETPA 1  SETB 2}
+        -1 B {SAEL 1  SAEB 1  SEL1 1  RSTB 1}
+        -1 C {D1 6  SAEB 6  SAE 6  D0 7  SEL0 8  SEL1 9}
+        -1 L {SAEL 0  SEL1 0  SAEB 1  RSTPA 1  RSTB 2}
     }
 
     # ========================================================================
@@ -65,63 +74,77 @@ namespace eval asa {
     variable rowup     {B1 I0 I1 B0 A1 I0 I1 B0}
     variable rowdn     {B0 I1 I0 B1 A0 I1 I0 B1}
 
+    # The X capacitor sits over its own half of the array, on the X track,
+    # and reaches it through the free column of the inner dummy.
+    variable capx      -3.0
+    variable caplo      7.6
+    variable capdrop   -1.8
+
     # ========================================================================
     # Core rows, written for side s (other side o)
     # ========================================================================
-    # Wide devices are drawn as parallel parts of at most 2.52 um, which
-    # keeps the rows, and so the bitline run from the edge, short.
-    #  instance  type  w     l     x     gate    left    right
+    # Devices are drawn as parallel parts of at most 2.0 um, which keeps the
+    # rows low. XT and XPT are drawn in halves, one for each side.
+    #  instance  type  w     l     x      gate    left    right
     variable nrowcore {
-        XN@sa    nfet  2.0   0.30  -9.4  OUT@o   OUT@s   X@s
-        XN@sb    nfet  2.0   0.30  -7.8  OUT@o   OUT@s   X@s
-        XEA@s    nfet  1.68  0.15  -6.2  EN@sA   M@sA    TAIL
-        XEB@sa   nfet  2.52  0.15  -4.6  EN@sB   M@sB    TAIL
-        XEB@sb   nfet  2.52  0.15  -3.0  EN@sB   M@sB    TAIL
-        XCX@sa   nfet  1.5   1.00   2.6  X@s     VSS     VSS
-        XCX@sb   nfet  1.5   1.00   4.8  X@s     VSS     VSS
-        XCX@sc   nfet  1.5   1.00   7.0  X@s     VSS     VSS
-        XCX@sd   nfet  1.5   1.00   9.2  X@s     VSS     VSS
+        XN@sa    nfet  2.0   0.30  -19.3  OUT@o   OUT@s   X@s
+        XN@sb    nfet  2.0   0.30  -20.9  OUT@o   OUT@s   X@s
+        XEB@sa   nfet  1.68  0.15  -22.5  EN@sB   M@sB    TAIL
+        XEB@sb   nfet  1.68  0.15  -24.1  EN@sB   M@sB    TAIL
+        XEB@sc   nfet  1.68  0.15  -25.7  EN@sB   M@sB    TAIL
+        XEA@s    nfet  1.68  0.15  -27.3  EN@sA   M@sA    TAIL
+        XT@sa    nfet  2.0   0.15  -28.9  SAEL    TAIL    VSS
+        XT@sb    nfet  2.0   0.15  -30.5  SAEL    TAIL    VSS
     }
     variable prowcore {
-        XP@s     pfet  2.0   0.30  -9.4  OUT@o   OUT@s   VDD
-        XPEQ     pfet  0.42  0.15  -7.8  SAEL    OUT0    OUT1
-        XPO@s    pfet  0.42  0.15  -6.2  SAEL    VDD     OUT@s
-        XPX@sa   pfet  1.5   0.15  -4.6  SAEL    X@s     VDD
-        XPX@sb   pfet  1.5   0.15  -3.0  SAEL    X@s     VDD
-        XPM@sA   pfet  0.42  0.15   2.6  SAEL    M@sA    VDD
-        XPM@sB   pfet  0.42  0.15   4.2  SAEL    M@sB    VDD
-        XPT@s    pfet  1.0   0.15   5.8  SAEL    TAIL    VDD
+        XP@s     pfet  2.0   0.30  -19.3  OUT@o   VDD     OUT@s
+        XPEQ     pfet  0.42  0.15  -20.9  SAEL    OUT0    OUT1
+        XPO@s    pfet  0.42  0.15  -22.5  SAEL    OUT@s   VDD
+        XPX@sa   pfet  1.5   0.15  -24.1  SAEL    X@s     VDD
+        XPX@sb   pfet  1.5   0.15  -25.7  SAEL    X@s     VDD
+        XPM@sA   pfet  0.42  0.15  -27.3  SAEL    M@sA    VDD
+        XPM@sB   pfet  0.42  0.15  -28.9  SAEL    M@sB    VDD
+        XPT@s    pfet  1.0   0.15  -30.5  SAEL    TAIL    VDD
     }
-    # XPT is drawn as two halves, one for each side. XPEQ is a single device
-    # in the upper row, and a dummy of the same size holds its place in the
-    # lower row. Both of its columns face a VDD column, so that OUT0 and OUT1
-    # see the same neighbours there.
+    # The tail halves take their gate contact on the far side, up to the
+    # SAEL track, so that their sources can drop to the centre rail.
+    variable outward {XT0a XT0b XT1a XT1b}
+
+    # XPEQ is a single device in the upper row, and a dummy of the same size
+    # holds its place in the lower row. Both of its columns face a VDD
+    # column, so that OUT0 and OUT1 see the same neighbours there. The lower
+    # OUT1 track in zone D runs on to the dummy, to match the OUT0 track
+    # that XPEQ needs in the upper half.
     variable single {XPEQ}
 
-    # Vertical lines at the left of the core, in mirror order about TAIL
-    # between two VSS shields, so that each line of a pair has the same
-    # neighbours. OUT1 runs on to lower zone D to match the span of OUT0,
-    # which XPEQ carries to upper zone D.
-    variable spine {
-        VSS   {}
-        OUT1  {-1 B  -1 C  -1 D  1 C  1 D}
-        M1B   {1 A  -1 A  1 C  1 D}
-        M1A   {1 A  1 C  1 D}
-        X1    {1 A  1 B  1 C  1 D  -1 A}
-        TAIL  {1 A  -1 A  1 C  -1 C  1 D  -1 D}
-        X0    {-1 A  -1 B  -1 C  -1 D  1 A}
-        M0A   {-1 A  -1 C  -1 D}
-        M0B   {-1 A  1 A  -1 C  -1 D}
-        OUT0  {1 B  1 C  1 D  -1 C  -1 D}
-        VSS   {}
+    # output inverter of each side, between its core rows and the logic
+    #  x      nfet    pfet    wn    wp   gate   nfet L/R      pfet L/R
+    variable invert {
+        -32.5  XND@s   XPD@s   0.42  1.0  OUT@s  {D@s VSS}     {D@s VDD}
     }
-    variable spinex    -11.8
-    variable spinestep -0.8
-    variable saelx     -21.8
-    variable xt        -23.2    ;# shared tail device, on the centre line
-    variable vddline   -24.6
-    variable vssline    10.8
-    variable logicx    -27.0    ;# column 0 of the output logic
+
+    # Vertical lines in the channel between the core and the array, in two
+    # groups between VSS shields: the OUT pair about SAEL next to the core,
+    # which no array track reaches, and the other pairs in mirror order
+    # about TAIL. Each line of a pair so has the same neighbours. Every
+    # track that meets a line runs on to the line of the other net of its
+    # pair, so that the two nets of a pair cross the same lines.
+    variable spine {
+        VSS   -18.4  {}
+        OUT0  -17.6  {1 B  1 C  1 D  -1 A  -1 D}
+        SAEL  -16.8  {1 C  -1 C}
+        OUT1  -16.0  {-1 B  -1 C  -1 D  1 A  1 D}
+        VSS   -15.2  {}
+        M1B   -14.4  {1 A  -1 A  1 D}
+        M1A   -13.6  {1 A  1 D}
+        X1    -12.8  {1 A  -1 A  1 D}
+        TAIL  -12.0  {1 A  -1 A  1 D  -1 D}
+        X0    -11.2  {-1 A  1 A  -1 D}
+        M0A   -10.4  {-1 A  -1 D}
+        M0B    -9.6  {-1 A  1 A  -1 D}
+        VSS    -8.8  {}
+    }
+    variable logicx    -34.9    ;# column 0 of the output logic
     variable logicstep -2.0
 
     # ========================================================================
@@ -129,53 +152,51 @@ namespace eval asa {
     # ========================================================================
     # One column per gate input: nfet below, pfet above (mirrored in the
     # lower half), gates joined by one metal2 line. Column i sits at
-    # x = -27 - 2i. The read path from OUT0/OUT1 to DOUT is kept in the upper
-    # half, so that none of its nodes crosses the block; only the static
-    # SEL0/SEL1 and the sense-enable buffer sit in the lower half. XPSL is
-    # drawn in two parts, the second alone in its column.
+    # x = -34.9 - 2i. The set side and the SR latch sit in the upper half, the
+    # reset side, SEL1 and the sense-enable buffer in the lower half. XNSL
+    # and XPSL are drawn in two parts.
     #  i   nfet     pfet     wn    wp    gate   nfet L/R       pfet L/R
     variable logicup {
-        0   XND1    XPD1     0.42  1.0   OUT1   {D1 VSS}       {D1 VDD}
-        1   XND0    XPD0     0.42  1.0   OUT0   {VSS D0}       {VDD D0}
-        2   XNSET2  XPSET2   1.0   1.5   D1     {SETNA VSS}    {SETPA VDD}
-        3   XNSET1  XPSET1   1.0   1.5   SEL0   {SETB SETNA}   {VDD SETPA}
-        4   XNSET3  XPSET3   1.0   1.5   SEL1   {SETNB SETB}   {SETPA SETB}
-        5   XNSET4  XPSET4   1.0   1.5   D0     {VSS SETNB}    {SETB SETPA}
-        6   XNRST2  XPRST2   1.0   1.5   D0     {RSTNA VSS}    {RSTPA VDD}
-        7   XNRST1  XPRST1   1.0   1.5   SEL0   {RSTB RSTNA}   {VDD RSTPA}
-        8   XNRST3  XPRST3   1.0   1.5   SEL1   {RSTNB RSTB}   {RSTPA RSTB}
-        9   XNRST4  XPRST4   1.0   1.5   D1     {VSS RSTNB}    {RSTB RSTPA}
-        10  XNQ1    XPQ1     1.0   1.26  SETB   {QN Q}         {Q VDD}
-        11  XNQ2    XPQ2     1.0   1.26  QB     {VSS QN}       {VDD Q}
-        12  XNQB1   XPQB1    1.0   1.26  RSTB   {QBN QB}       {QB VDD}
-        13  XNQB2   XPQB2    1.0   1.26  Q      {VSS QBN}      {VDD QB}
-        14  XNOUT   XPOUT    1.26  2.5   QB     {DOUT VSS}     {DOUT VDD}
+        0   XNSET2  XPSET2   1.0   1.5   D1     {SETNA VSS}    {SETPA VDD}
+        1   XNSET1  XPSET1   1.0   1.5   SEL0   {SETB SETNA}   {VDD SETPA}
+        2   XNSET3  XPSET3   1.0   1.5   SEL1   {SETNB SETB}   {SETPA SETB}
+        3   XNSET4  XPSET4   1.0   1.5   D0     {VSS SETNB}    {SETB SETPA}
+        4   XNQ1    XPQ1     1.0   1.26  SETB   {QN Q}         {Q VDD}
+        5   XNQ2    XPQ2     1.0   1.26  QB     {VSS QN}       {VDD Q}
+        6   XNQB1   XPQB1    1.0   1.26  RSTB   {QBN QB}       {QB VDD}
+        7   XNQB2   XPQB2    1.0   1.26  Q      {VSS QBN}      {VDD QB}
+        8   XNOUT   XPOUT    1.26  2.5   QB     {DOUT VSS}     {DOUT VDD}
     }
     variable logicdn {
-        0   XNSL    XPSLa    2.5   2.5   SAEB   {SAEL VSS}     {SAEL VDD}
-        1   -       XPSLb    0     2.5   SAEB   {}             {SAEL VDD}
-        2   XNSB    XPSB     0.84  1.68  SAE    {SAEB VSS}     {SAEB VDD}
-        3   XNS1    XPS1     0.42  0.84  SEL0   {SEL1 VSS}     {SEL1 VDD}
+        0   XNRST4  XPRST4   1.0   1.5   D1     {RSTNB VSS}    {RSTPA RSTB}
+        1   XNRST3  XPRST3   1.0   1.5   SEL1   {RSTB RSTNB}   {RSTB RSTPA}
+        2   XNRST1  XPRST1   1.0   1.5   SEL0   {RSTNA RSTB}   {RSTPA VDD}
+        3   XNRST2  XPRST2   1.0   1.5   D0     {VSS RSTNA}    {VDD RSTPA}
+        4   XNSLa   XPSLa    1.25  2.5   SAEB   {SAEL VSS}     {SAEL VDD}
+        5   XNSLb   XPSLb    1.25  2.5   SAEB   {VSS SAEL}     {VDD SAEL}
+        6   XNSB    XPSB     0.84  1.68  SAE    {SAEB VSS}     {SAEB VDD}
+        7   XNS1    XPS1     0.42  0.84  SEL0   {VSS SEL1}     {SEL1 VDD}
     }
     # series nodes joined in metal1: right column of i to left column of i-1
-    variable bridges {1 {3 5 7 9 11 13}  -1 {}}
+    variable bridges {1 {1 3 5 7}  -1 {1 3}}
 
-    # Lines between columns: gap g lies between columns g and g+1. D0 and D1
-    # sit between their inverters, each nearer its own, so that each OUT
-    # node sees the same coupling to both.
-    #  net   gap  slot  connections
+    # Lines between columns: gap g lies between columns g and g+1, and gap
+    # -1 between column 0 and the core. The offset is measured from column
+    # g+1. D1 and D0 run either side of the inverter column, at the same
+    # distance from it.
+    #  net   gap  offset  connections
     variable lines {
-        D0    0   a  {1 B  1 C  1 D}
-        D1    0   b  {1 B  1 C  1 D}
-        SETB  3   a  {1 B  1 C  1 D}
-        RSTB  7   a  {1 B  1 C  1 D}
-        Q     10  a  {1 B  1 C  1 D}
-        QB    12  a  {1 B  1 C  1 D}
-        DOUT  14  a  {1 B  1 D}
-        SAEL  0   a  {-1 B  -1 C  -1 D}
-        SAEB  1   b  {-1 B  -1 C  -1 D}
-        SEL1  2   a  {-1 B  -1 D  1 C}
-        SEL0  2   b  {-1 C  1 C}
+        D1    -1  1.6   {1 B  1 D  1 C  -1 C}
+        D0    -1  3.2   {-1 B  -1 D  1 C  -1 C}
+        SETB  1   0.78  {1 B  1 C  1 L}
+        Q     4   0.78  {1 B  1 C  1 L}
+        QB    6   0.78  {1 B  1 C  1 L}
+        DOUT  8   0.78  {1 B  1 L}
+        RSTB  1   1.22  {-1 B  -1 L  1 C}
+        SEL0  2   1.22  {-1 C  1 C}
+        SAEL  4   0.78  {-1 B  -1 C  -1 L}
+        SAEB  5   1.22  {-1 B  -1 C  -1 L}
+        SEL1  7   0.78  {-1 B  -1 L  1 C  -1 C}
     }
 
     # pins on the left edge, on the track of their net
@@ -251,7 +272,7 @@ proc asa_mcon {x y} {
 # ============================================================================
 
 proc asa_flip {net} {
-    if {[regexp {^(RBL|X|OUT|M|EN)([01])(.*)$} $net -> a s b]} {
+    if {[regexp {^(RBL|X|OUT|M|EN|D)([01])(.*)$} $net -> a s b]} {
         return $a[expr {1 - $s}]$b
     }
     return $net
@@ -346,7 +367,9 @@ proc asa_tie {x h yrail ytap} {
     asa_mcon $x $yt
 }
 
-# source or drain column to the track of its net, or to a supply rail
+# Source or drain column to the track of its net, or to a supply rail. VSS
+# columns drop to the nearer VSS rail, the centre one or the one over the
+# pfet rows.
 proc asa_sd {inst side net h z} {
     set x [asa_colx $inst $side]
     set y [asa_endy $inst]
@@ -354,8 +377,8 @@ proc asa_sd {inst side net h z} {
         set yt [asa_ty $h $z $net]
         asa_use $h $z $net $x
     } elseif {$net eq "VSS"} {
-        set yt [expr {$h * $asa::railab}]
-        asa_tie $x $h $asa::railab [expr {$asa::railab - 0.9}]
+        set yr [expr {$h * $asa::railab}]
+        set yt [expr {abs($y) < abs($y - $yr) ? 0 : $yr}]
     } elseif {$net eq "VDD"} {
         set yt [expr {$h * $asa::railvdd}]
         asa_tie $x $h $asa::railvdd $asa::ntapy
@@ -408,6 +431,27 @@ proc asa_bridge {left right} {
     set x2 [expr {[asa_colx $right L] + 0.115}]
     set y [asa_endy $left]
     asa_paint m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+}
+
+# Gate column: nfet and pfet on one x, gates joined by metal2 with a via on
+# the gate track in zone gz. Sources and drains go to zone B (nfet) and pz.
+proc asa_column {h x nname pname wn wp gate gz nlr plr base pz} {
+    set npad [expr {$h > 0 ? "t" : "b"}]
+    set ppad [expr {$h > 0 ? "b" : "t"}]
+    set plo [expr {$h > 0 ? $base : -$base - $wp}]
+    asa_dev $pname pfet $wp 0.15 $x $plo $ppad
+    lassign [asa_pad $pname] x yp
+    set yg [asa_ty $h $gz $gate]
+    set ys [list $yp $yg]
+    set nlo [expr {$h > 0 ? $asa::nrow : -$asa::nrow - $wn}]
+    asa_dev $nname nfet $wn 0.15 $x $nlo $npad
+    lassign [asa_pad $nname] x yn
+    lappend ys $yn
+    foreach side {L R} net $nlr {asa_sd $nname $side $net $h B}
+    asa_m2v $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    asa_via2 $x $yg
+    asa_use $h $gz $gate $x
+    foreach side {L R} net $plr {asa_sd $pname $side $net $h $pz}
 }
 
 # ============================================================================
@@ -467,7 +511,17 @@ proc asa_build {} {
         asa_m2v $x -0.55 0.55
         asa_via2 $x 0
     }
-    asa_tap p [expr {$asa::xt + 1.0}] [expr {[lindex $asa::dummies end] + 0.8}] 0
+    asa_tap p [expr {$asa::xleft + 1.0}] [expr {[lindex $asa::dummies end] + 0.8}] 0
+
+    # X capacitors over the array
+    foreach h {1 -1} s {1 0} {
+        set w 6.0
+        set ylo [expr {$h > 0 ? $asa::caplo : -$asa::caplo - $w}]
+        asa_dev XCX$s nfet $w 1.0 $asa::capx $ylo [expr {$h > 0 ? "b" : "t"}]
+        asa_gate XCX$s X$s $h A [expr {$asa::capdrop - $asa::capx}]
+        asa_sd XCX$s L VSS $h A
+        asa_sd XCX$s R VSS $h A
+    }
 
     # ------------------------------------------------------------------------
     # Core rows
@@ -476,7 +530,8 @@ proc asa_build {} {
         set s [expr {$h > 0 ? 1 : 0}]
         set o [expr {1 - $s}]
         set near [expr {$h > 0 ? "b" : "t"}]
-        foreach {table base gz sz} [list $asa::nrowcore $asa::nrow B C $asa::prowcore $asa::prow C D] {
+        set far  [expr {$h > 0 ? "t" : "b"}]
+        foreach {table base gz sz} [list $asa::nrowcore $asa::nrow B A $asa::prowcore $asa::prow C D] {
             foreach {name type w l x gate left right} [string map [list @s $s @o $o] $table] {
                 set ylo [expr {$h > 0 ? $base : -$base - $w}]
                 if {$h < 0 && [lsearch $asa::single $name] >= 0} {
@@ -487,8 +542,13 @@ proc asa_build {} {
                     if {$name eq "XPEQ"} {asa_use $h D OUT1 [asa_colx XD$name L]}
                     continue
                 }
-                asa_dev $name $type $w $l $x $ylo $near
-                asa_gate $name $gate $h $gz
+                if {[lsearch $asa::outward $name] >= 0} {
+                    asa_dev $name $type $w $l $x $ylo $far
+                    asa_gate $name $gate $h C
+                } else {
+                    asa_dev $name $type $w $l $x $ylo $near
+                    asa_gate $name $gate $h $gz
+                }
                 asa_sd $name L $left $h $sz
                 asa_sd $name R $right $h $sz
                 if {$name eq "XPEQ"} {
@@ -498,91 +558,39 @@ proc asa_build {} {
                 }
             }
         }
-        # MOS capacitor sources to the rail
-        set yc [asa_ty $h C VSS]
-        asa_use $h C VSS $asa::vssline
-        asa_via2 $asa::vssline $yc
-        asa_m2v $asa::vssline $yc [expr {$h * $asa::railab}]
-        asa_via2 $asa::vssline [expr {$h * $asa::railab}]
-        asa_tie $asa::vssline $h $asa::railab [expr {$asa::railab - 0.9}]
-        asa_tap p [expr {$asa::vssline - 0.4}] [expr {$asa::vssline + 0.4}] \
-            [expr {$h * ($asa::railab - 0.9)}]
+        foreach {x nname pname wn wp gate nlr plr} [string map [list @s $s] $asa::invert] {
+            asa_column $h $x $nname $pname $wn $wp $gate A $nlr $plr $asa::prow D
+            # The lower SAEL track runs on past the inverter to the buffer,
+            # so the upper one is carried as far, to match.
+            if {$h > 0} {asa_use $h C SAEL $x}
+        }
     }
 
     # ------------------------------------------------------------------------
-    # Lines at the left of the core
+    # Line channel
     # ------------------------------------------------------------------------
-    set i 0
+    foreach {net x hz} $asa::spine {set linex($net) $x}
     set yspan [expr {$asa::zone(D) + 5 * $asa::pitch}]
-    foreach {net hz} $asa::spine {
-        set x [expr {$asa::spinex + $i * $asa::spinestep}]
-        incr i
+    foreach {net x hz} $asa::spine {
         if {$net eq "VSS"} {
             asa_m2v $x -$yspan $yspan
             foreach y [list 0 $asa::railab -$asa::railab] {asa_via2 $x $y}
             continue
         }
-        set linex($net) $x
         asa_line $net $x $hz
+        set pair [asa_flip $net]
+        if {$pair ne $net && [info exists linex($pair)]} {
+            foreach {h z} $hz {asa_use $h $z $net $linex($pair)}
+        }
     }
-    set linex(SAEL) $asa::saelx
-    asa_line SAEL $asa::saelx {1 C  -1 C}
-
-    # Every track that meets a line runs on to the last line, so that the
-    # two nets of a pair cross the same lines.
-    set xend [tcl::mathfunc::min {*}[lmap net [array names linex] {
-        expr {$net eq "SAEL" ? 0 : $linex($net)}}]]
-    foreach net [array names linex] {
-        set reach($net) [expr {min($linex($net), $xend)}]
-    }
-
-    # shared tail device on the centre line, gate contacts at both ends
-    set w 8.0
-    asa_dev XT nfet $w 0.15 $asa::xt [expr {-$w / 2.0}] both
-    set xd [asa_colx XT R]
-    set xs [asa_colx XT L]
-    foreach h {1 -1} {
-        set yt [expr {$h * 2.0}]
-        asa_colvia $xd $yt
-        asa_m2h [expr {$xd + 0.58}] $xd $yt
-        asa_via2 [expr {$xd + 0.58}] $yt
-        asa_via2 $linex(TAIL) $yt
-        asa_m3h $linex(TAIL) [expr {$xd + 0.58}] $yt
-        set yg [expr {$h * ($w / 2.0 + 0.275)}]
-        asa_pad XT $yg
-        asa_m2h [expr {$asa::xt + 0.8}] $asa::xt $yg
-        asa_via2 [expr {$asa::xt + 0.8}] $yg
-        asa_via2 $linex(SAEL) $yg
-        asa_m3h $linex(SAEL) [expr {$asa::xt + 0.8}] $yg
-        asa_colvia $xs [expr {$h * 0.6}]
-    }
-    asa_m2v $xs -0.6 0.6
-    asa_via2 $xs 0
 
     # ------------------------------------------------------------------------
     # Output logic
     # ------------------------------------------------------------------------
     foreach h {1 -1} table [list $asa::logicup $asa::logicdn] {
-        set npad [expr {$h > 0 ? "t" : "b"}]
-        set ppad [expr {$h > 0 ? "b" : "t"}]
         foreach {i nname pname wn wp gate nlr plr} $table {
-            set x [asa_logicx $i]
-            set plo [expr {$h > 0 ? $asa::prow : -$asa::prow - $wp}]
-            asa_dev $pname pfet $wp 0.15 $x $plo $ppad
-            lassign [asa_pad $pname] x yp
-            set yg [asa_ty $h C $gate]
-            set ys [list $yp $yg]
-            if {$nname ne "-"} {
-                set nlo [expr {$h > 0 ? $asa::nrow : -$asa::nrow - $wn}]
-                asa_dev $nname nfet $wn 0.15 $x $nlo $npad
-                lassign [asa_pad $nname] x yn
-                lappend ys $yn
-                foreach side {L R} net $nlr {asa_sd $nname $side $net $h B}
-            }
-            asa_m2v $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-            asa_via2 $x $yg
-            asa_use $h C $gate $x
-            foreach side {L R} net $plr {asa_sd $pname $side $net $h D}
+            asa_column $h [asa_logicx $i] $nname $pname $wn $wp $gate C $nlr $plr \
+                $asa::lprow L
             set col($h,$i) [list $nname $pname]
         }
         foreach i [dict get $asa::bridges $h] {
@@ -590,16 +598,12 @@ proc asa_build {} {
             asa_bridge [lindex $col($h,$i) 0] [lindex $col($h,$j) 0]
             asa_bridge [lindex $col($h,$i) 1] [lindex $col($h,$j) 1]
         }
-        asa_tap p [expr {[lindex $asa::wellx 0] + 0.4}] [expr {$asa::logicx + 1.0}] \
-            [expr {$h * ($asa::railab - 0.9)}]
     }
 
-    foreach {net gap slot hz} $asa::lines {
-        set x [expr {[asa_logicx [expr {$gap + 1}]] + ($slot eq "a" ? 0.78 : 1.22)}]
+    foreach {net gap offset hz} $asa::lines {
+        set x [expr {[asa_logicx [expr {$gap + 1}]] + $offset}]
         asa_line $net $x $hz
     }
-    # D0 crosses the OUT1 gate line as D1 crosses the OUT0 one
-    asa_use 1 C D0 [asa_logicx 0]
 
     # ------------------------------------------------------------------------
     # Bitlines and their shields
@@ -634,9 +638,6 @@ proc asa_build {} {
         set xs $asa::use($key)
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        if {[info exists reach($net)] && $x1 <= $asa::spinex} {
-            set x1 [expr {min($x1, $reach($net))}]
-        }
         if {$x2 - $x1 < 0.4} {set x2 [expr {$x1 + 0.4}]}
         asa_m3h $x1 $x2 [asa_ty $h $z $net]
     }
@@ -649,7 +650,8 @@ proc asa_build {} {
         asa_paint m3 $asa::xleft [expr {$y - 0.3}] $asa::xright [expr {$y + 0.3}]
         lassign $asa::nwell n1 n2
         lassign $asa::wellx w1 w2
-        asa_paint nwell $w1 [expr {$h * $n1}] $w2 [expr {$h * $n2}]
+        asa_paint nwell $asa::wellstep [expr {$h * $n1}] $w2 [expr {$h * $n2}]
+        asa_paint nwell $w1 [expr {$h * $asa::lwell}] $asa::wellstep [expr {$h * $n2}]
         asa_tap n [expr {$w1 + 0.4}] [expr {$w2 - 0.4}] [expr {$h * $asa::ntapy}]
         asa_via2 $asa::vddline $y
     }

@@ -12,7 +12,7 @@ The diagram shows one column and the shared row path.
    +----+----------------------------+----+
    | rdctl: input registers, sequencer    |--> READY
    +--+-------------+------------------+--+
-      | RA_Q        | WA_Q             | PCH_B RWL_EN SAE SEL0 EN0A EN0B EN1A EN1B WEN WWL_EN DIN_Q
+      | RA_Q        | WA_Q             | PCH_B RWL_EN SAE_EN SEL0 EN0A EN0B EN1A EN1B WEN WWL_EN DIN_Q
    rowdec (read)  rowdec (write)       |
       | RWL[127:0]  | WWL[127:0]       |
    column (x16):                       v
@@ -37,7 +37,19 @@ The macro's pins are listed below. An access starts at the rising CLK edge (E0) 
 | READY    | output    | 1     | High when the next rising edge may start an access |
 | VDD, VSS | supply    |       | 1.62 to 1.98 V |
 
-RWL_EN rises on the falling CLK edge and SAE on the next rising edge, so the CLK low time sets the read window, and the benches run at the longest high time (55%). A write and a read of different rows in one access are independent. A read of the row being written in the same access returns undefined data.
+The controller registers the request at E0 and raises RWL_EN with the address. Two kit delay cells hold RWL_EN back in the row path, so the sector enable stays the last input to reach the row gates. SAE is the CLK high phase after E0 (E1), cut out by a kit clock gate whose enable settles half a period ahead, and an AND-OR cell holds it until precharge starts at the next rising edge. The read window therefore runs from the wordline to SAE and does not depend on the CLK high time, which may lie between 45% and 55% of the period. The benches run at 55%. A write and a read of different rows in one access are independent. A read of the row being written in the same access returns undefined data.
+
+The table gives the events of a read at 100 MHz, as the schematic macro shows them at ss_cold (pattern and read benches, 2026-12-22).
+
+| Time from E0 | Event |
+|--------------|-------|
+| 0            | Request registered at the CLK pin |
+| 1.63 ns      | Controller outputs move (clock tree and clock-to-Q of the flip-flops, 1.53 ns) |
+| 2.6 to 2.9 ns | Read wordline up |
+| 3.13 ns      | SAE at the columns (10% of its swing) |
+| 4.53 ns      | DOUT valid, worst of the pattern |
+| 5.0 ns       | Precharge starts and SAE falls |
+| 10 ns        | Next E0 |
 
 ## 3. Results
 
@@ -78,9 +90,15 @@ The tests, which build everything, run the project's own tests and then `signoff
 
 `make trip SKEW=2` runs the trip bench with 50 fixed-seed mismatch samples, and `make skew-sweep` runs it at S1, S2 and S3 and records every result, failures included, under runs/. `make read`, `make power`, `make rblcap`, `make decode` and `make pattern200` run one bench at CORNER.
 
+`make layout` draws the column slice (build/layout/slice.gds) from layout/slice.tcl, which places the blocks of layout/asa.tcl, layout/bits.tcl and layout/rblpre.tcl. `make lvs` runs the match of signoff/slice.toml, and `make pex` writes the capacitance-only extraction to build/extracted/slice.spice, which every bench that holds the slice simulates. `make layout-plot` remakes doc/slice_layout.png.
+
+`make crossings` runs trip, read and pattern once, outside CI, at the crossings of supply, temperature and passives that the sign-off corners leave out (runs/crossings.toml), and records each result with its command under runs/crossings/.
+
+`make test` and `make crossings` give signoff a -j bounded by the free memory at 3.6 GB a run as well as by the cores, because a whole-macro run holds up to 3.6 GB.
+
 ## 5. Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy, and pytest for the tests. `.ci/run` installs what a registry serves and checks for the rest.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic (the slice's layout), KLayout (the layout plot), the SKY130 kit under PDK_ROOT, Python 3 with NumPy, and pytest for the tests. `.ci/run` installs what a registry serves and checks for the rest.
 
 ## 6. Files
 
@@ -92,6 +110,8 @@ The table lists where each part lives.
 | rtl/ | rdctl.sv, the read-cycle controller, and its d_cosim wrapper |
 | benches/ | ngspice decks of the benches, the column level (column.spice), the controller as the decks see it (control.spice), and generated stimulus and array files |
 | tools/ | The pattern sequence, the generators of the stimulus and array files, and the pattern measurement |
-| tests/ | Tests of the measurement and the generators |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
+| layout/ | The Magic Tcl of the drawn slice and its blocks, and the layout plot script |
+| signoff/ | The sign-off configurations of the macro and of the drawn slice, the locked limits and the pending list |
+| runs/ | Recorded runs outside CI: the skew sweep, and the crossings with their configuration |
+| tests/ | Tests of the measurement and the generators, and the planted faults (tests/faults/) |
+| doc/ | Design review, design notes and the layout plot |
