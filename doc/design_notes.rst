@@ -97,35 +97,90 @@ The first cut differs from the plan in the following points, each forced by a si
 3. Read access at ss_cold
 -------------------------
 
-The table splits the time from E1 to DOUT in the read bench at ss_cold with the extracted first-cut latch layout (sector 1 read-0 of the second access, 2026-12-22), from the E1 edge at the CLK pin to the signal's half swing unless noted.
+The table splits the time from E1 to DOUT in the read bench at ss_cold, with the extracted slice of this revision and, for comparison, with the first-cut latch layout (2026-12-22, second access, column 1 reading 0 from sector 1). Each time runs from E1 at the CLK pin (half swing) to the signal's half swing, unless noted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15
+   :widths: 40 15 15 15
 
    * - Stage
-     - Time after E1 (ns)
+     - After E1 (ns)
      - Share (ns)
+     - First-cut layout, after E1 (ns)
    * - Clock-tree root and clock gate (gated clock)
+     - 0.24
      - 0.24
      - 0.24
    * - Delay cell of the read window
      - 0.44
      - 0.20
+     - 0.44
    * - AND-OR driver onto the SAE line of 16 columns
+     - 0.78
+     - 0.34
      - 0.80
-     - 0.36
    * - Local SAE buffer in the latch (SAEL)
-     - 1.12
+     - 1.10
      - 0.32
+     - 1.12
    * - Latch decision (OUT1 falls)
+     - 1.44
+     - 0.34
      - 1.52
-     - 0.40
-   * - Output latch reset (RSTB falls, then QB rises)
+   * - Output latch (RSTB falls, then QB rises)
+     - 1.98
+     - 0.54
      - 2.16
-     - 0.64
    * - DOUT within 10% of its rail
-     - 2.38
+     - 2.20
      - 0.22
+     - 2.38
 
-The controller's own delay does not lie on this path, because SAE is gated from the clock. With the schematic latch the same read gives access 4.53 ns at worst over the pattern, and with the extracted first-cut layout 5.31 ns, because its wiring puts about 28 fF on each latch output and 36 fF on each X node, which the local buffer, the decision and the output latch all see.
+The controller's own delay (1.53 ns at 1.62 V) does not lie on this path, because SAE is gated from the clock, but it sets when the wordline rises and so how late SAE may come. The latch's drawn wiring, about 20 fF on each output and 27 fF on each X node, slows the local buffer, the decision and the output latch, which took 0.64 ns at tt on the schematic against 1.04 ns extracted.
+
+4. Rows missed on the extracted slice
+-------------------------------------
+
+Two rows that the schematic met are missed once the drawn slice is simulated. Each was worked on three times, and both stay in the pending list with their best figure.
+
+Clock to valid output (at most 5 ns at every corner) is set by the latch's drawn wiring, which the local SAE buffer, the decision and the output latch all drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Attempt
+     - Access at ss_cold
+     - Outcome
+   * - First-cut latch layout, 70 x 57 um, output logic far from the core
+     - 5.32 ns (sign-off run of all rows in a scratch copy)
+     - About 28 fF of wiring on each latch output and 36 fF on each X node.
+   * - X capacitors cut from 6.0/1.0 to 2.0/1.0 to offset the drawn X wiring
+     - not reached
+     - The trip rose to 312 and 338 mV at tt, and at ss_cold the decision did not settle within the trip bench's read. Not kept.
+   * - Latch layout compacted to 65 x 37 um, core beside the array, mirrored channel between shields
+     - see the README
+     - SAE to DOUT at tt 1.04 ns against 1.22 ns before and 0.64 ns on the schematic. The trip of the two sectors agrees within 3 mV.
+
+A stronger predecoder (NAND3 and line driver twice as wide) was also tried. It moved the wordline only 63 ps earlier at ss_cold and was not kept. Meeting 5 ns needs an output latch drawn as compact gates next to the cross-coupled pair, or fewer stages from the decision to DOUT.
+
+Read bitline capacitance (under 60 fF) is set by the drawn slice's share, 34.4 fF at ss_cold where the first cut's estimate booked 12.8 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Attempt
+     - Larger sector at ss_cold
+     - Outcome
+   * - First-cut slice
+     - 77.6 fF
+     - 26.8 fF of drawn wiring on each bitline: 12.4 fF in the latch, 4.3 fF in the four bitcells, the rest in the channel and the branch to the precharge.
+   * - Shields of the branch to the precharge removed
+     - no change (26.5 fF of wiring)
+     - The shields were not the cost. Restored.
+   * - Latch layout compacted
+     - 74.3 fF
+     - The latch's share fell to 10.9 fF.
+
+The drawn bitcell is 4.0 um tall, against the 1.56 um pitch on which the wire budget of the column rests, and its four rows alone hold 4.3 fF. A column of such cells would hold about 60 fF of wire alone, so the row needs a dense bitcell and a latch pitched to the column, which belong to the full 16-column layout.

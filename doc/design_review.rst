@@ -48,7 +48,7 @@ The plan was read before any design work by reviewers who had no part in it, wor
      - At 1.6 V the kit's NMOS is slower hot and its PMOS stronger hot, so read-1 and write against the PMOS are about 1.65 times worse at 105 C than at -40 C, and cold cross corners missed the worst case.
      - serious
      - Both cross corners run at 1.62 V and 105 C. The left-out crossings are run once outside CI.
-     - the corner list, and the crossing runs (not yet run).
+     - the corner list, and make crossings, whose records are kept under runs/crossings.
    * - 7
      - Eight minimum-length input units a side give about 24 mV of trip sigma from the kit's 55 mV mismatch of one 0.42/0.15 device, twice the 12 mV row.
      - serious
