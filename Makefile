@@ -38,7 +38,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/slice.gds
 
-build/layout/slice.gds: layout/slice.tcl layout/asa.tcl layout/bits.tcl layout/rblpre.tcl
+build/layout/slice.gds: layout/slice.tcl layout/asa.tcl layout/bits.tcl layout/rblpre.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -n 20 build/layout/slice.log; exit 1; }

@@ -2,6 +2,8 @@
 # bits.tcl  8T bitcell and four-row array column bits4
 # -----------------------------------------------------------------------------
 
+source layout/draw.tcl
+
 namespace eval bits {
     # cell pitch
     variable height 4.0
@@ -31,27 +33,10 @@ namespace eval bits {
 # Drawing helpers
 # =============================================================================
 
-proc bits_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
 proc bits_mcon {x y {dir v}} {
     if {$dir eq "v"} {set ex 0.115; set ey 0.145} else {set ex 0.145; set ey 0.115}
-    bits_rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    bits_rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-}
-
-proc bits_via1 {x y} {
-    bits_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    bits_rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    bits_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc bits_via2 {x y} {
-    bits_rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    bits_rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    bits_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    draw_rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    draw_rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
 }
 
 # Places a generated single-finger device with its gate centred on (x, y)
@@ -98,103 +83,103 @@ proc bits_cell {} {
     bits_fet pu1 sky130_fd_pr__pfet_01v8 0.42 $g1 $yp
 
     # shared source diffusion of each inverter pair
-    bits_rect ndiff [expr {$g0 + 0.365}] [expr {$yn - 0.21}] [expr {$g1 - 0.365}] [expr {$yn + 0.21}]
-    bits_rect pdiff [expr {$g0 + 0.365}] [expr {$yp - 0.21}] [expr {$g1 - 0.365}] [expr {$yp + 0.21}]
-    bits_rect nwell [expr {$g0 - 0.545}] [expr {$yp - 0.39}] [expr {$g1 + 0.545}] [expr {$H + 0.325}]
+    draw_rect ndiff [expr {$g0 + 0.365}] [expr {$yn - 0.21}] [expr {$g1 - 0.365}] [expr {$yn + 0.21}]
+    draw_rect pdiff [expr {$g0 + 0.365}] [expr {$yp - 0.21}] [expr {$g1 - 0.365}] [expr {$yp + 0.21}]
+    draw_rect nwell [expr {$g0 - 0.545}] [expr {$yp - 0.39}] [expr {$g1 + 0.545}] [expr {$H + 0.325}]
 
     # read stack
     # The generator contacts every diffusion, so the stack is painted to
     # keep MID uncontacted at poly spacing as the netlist books it.
     set rb [expr {$H - 0.65}]
     set ra [expr {$H - 0.29}]
-    bits_rect ndiff  [expr {$xr - 0.21}] [expr {$rb - 0.285}] [expr {$xr + 0.21}] [expr {$H + 0.145}]
-    bits_rect poly   [expr {$g1 - 0.075}] $rb [expr {$xr + 0.34}] [expr {$rb + 0.15}]
-    bits_rect poly   [expr {$xr - 0.34}] $ra [expr {$xr + 0.88}] [expr {$ra + 0.15}]
-    bits_rect nmos   [expr {$xr - 0.21}] $rb [expr {$xr + 0.21}] [expr {$rb + 0.15}]
-    bits_rect nmos   [expr {$xr - 0.21}] $ra [expr {$xr + 0.21}] [expr {$ra + 0.15}]
-    bits_rect ndiffc [expr {$xr - 0.085}] [expr {$rb - 0.225}] [expr {$xr + 0.085}] [expr {$rb - 0.055}]
-    bits_rect ndiffc [expr {$xr - 0.085}] [expr {$H - 0.085}] [expr {$xr + 0.085}] [expr {$H + 0.085}]
+    draw_rect ndiff  [expr {$xr - 0.21}] [expr {$rb - 0.285}] [expr {$xr + 0.21}] [expr {$H + 0.145}]
+    draw_rect poly   [expr {$g1 - 0.075}] $rb [expr {$xr + 0.34}] [expr {$rb + 0.15}]
+    draw_rect poly   [expr {$xr - 0.34}] $ra [expr {$xr + 0.88}] [expr {$ra + 0.15}]
+    draw_rect nmos   [expr {$xr - 0.21}] $rb [expr {$xr + 0.21}] [expr {$rb + 0.15}]
+    draw_rect nmos   [expr {$xr - 0.21}] $ra [expr {$xr + 0.21}] [expr {$ra + 0.15}]
+    draw_rect ndiffc [expr {$xr - 0.085}] [expr {$rb - 0.225}] [expr {$xr + 0.085}] [expr {$rb - 0.055}]
+    draw_rect ndiffc [expr {$xr - 0.085}] [expr {$H - 0.085}] [expr {$xr + 0.085}] [expr {$H + 0.085}]
 
     # gate poly
-    bits_rect poly [expr {$g0 - 0.075}] [expr {$yn + 0.21}] [expr {$g0 + 0.075}] [expr {$yp - 0.21}]
-    bits_rect poly [expr {$g1 - 0.075}] [expr {$yn + 0.21}] [expr {$g1 + 0.075}] [expr {$yp - 0.21}]
-    bits_rect poly [expr {$g1 - 0.075}] [expr {$yp + 0.21}] [expr {$g1 + 0.075}] [expr {$rb + 0.15}]
-    bits_rect poly [expr {$g0 - 0.515}] 0.105 [expr {$g1 + 0.515}] [expr {$yg - 0.405}]
+    draw_rect poly [expr {$g0 - 0.075}] [expr {$yn + 0.21}] [expr {$g0 + 0.075}] [expr {$yp - 0.21}]
+    draw_rect poly [expr {$g1 - 0.075}] [expr {$yn + 0.21}] [expr {$g1 + 0.075}] [expr {$yp - 0.21}]
+    draw_rect poly [expr {$g1 - 0.075}] [expr {$yp + 0.21}] [expr {$g1 + 0.075}] [expr {$rb + 0.15}]
+    draw_rect poly [expr {$g0 - 0.515}] 0.105 [expr {$g1 + 0.515}] [expr {$yg - 0.405}]
 
     # cross-coupling
     # Q reaches the PD1/PU1 gate above the QB strap, and QB reaches the
     # PD0/PU0 gate below it, so both stay on li.
-    bits_rect poly [expr {$g0 - 0.075}] [expr {$yb - 0.165}] [expr {$g0 + 0.285}] [expr {$yb + 0.165}]
-    bits_rect polycont [expr {$g0 + 0.065}] [expr {$yb - 0.085}] [expr {$g0 + 0.235}] [expr {$yb + 0.085}]
-    bits_rect locali [expr {$g0 + 0.065}] [expr {$yb - 0.165}] [expr {$g0 + 0.235}] [expr {$yb + 0.165}]
-    bits_rect locali [expr {$g0 + 0.065}] [expr {$yb - 0.085}] [expr {$g1 + 0.305}] [expr {$yb + 0.085}]
-    bits_rect poly [expr {$g1 - 0.285}] [expr {$ya - 0.165}] [expr {$g1 + 0.075}] [expr {$ya + 0.165}]
-    bits_rect polycont [expr {$g1 - 0.235}] [expr {$ya - 0.085}] [expr {$g1 - 0.065}] [expr {$ya + 0.085}]
-    bits_rect locali [expr {$g1 - 0.235}] [expr {$ya - 0.165}] [expr {$g1 - 0.065}] [expr {$ya + 0.165}]
-    bits_rect locali [expr {$g0 - 0.305}] [expr {$ya - 0.085}] [expr {$g1 - 0.065}] [expr {$ya + 0.085}]
-    bits_rect locali [expr {$g0 - 0.305}] [expr {$yg - 0.295}] [expr {$g0 - 0.135}] [expr {$yp + 0.23}]
-    bits_rect locali [expr {$g1 + 0.135}] [expr {$yg - 0.295}] [expr {$g1 + 0.305}] [expr {$yp + 0.23}]
+    draw_rect poly [expr {$g0 - 0.075}] [expr {$yb - 0.165}] [expr {$g0 + 0.285}] [expr {$yb + 0.165}]
+    draw_rect polycont [expr {$g0 + 0.065}] [expr {$yb - 0.085}] [expr {$g0 + 0.235}] [expr {$yb + 0.085}]
+    draw_rect locali [expr {$g0 + 0.065}] [expr {$yb - 0.165}] [expr {$g0 + 0.235}] [expr {$yb + 0.165}]
+    draw_rect locali [expr {$g0 + 0.065}] [expr {$yb - 0.085}] [expr {$g1 + 0.305}] [expr {$yb + 0.085}]
+    draw_rect poly [expr {$g1 - 0.285}] [expr {$ya - 0.165}] [expr {$g1 + 0.075}] [expr {$ya + 0.165}]
+    draw_rect polycont [expr {$g1 - 0.235}] [expr {$ya - 0.085}] [expr {$g1 - 0.065}] [expr {$ya + 0.085}]
+    draw_rect locali [expr {$g1 - 0.235}] [expr {$ya - 0.165}] [expr {$g1 - 0.065}] [expr {$ya + 0.165}]
+    draw_rect locali [expr {$g0 - 0.305}] [expr {$ya - 0.085}] [expr {$g1 - 0.065}] [expr {$ya + 0.085}]
+    draw_rect locali [expr {$g0 - 0.305}] [expr {$yg - 0.295}] [expr {$g0 - 0.135}] [expr {$yp + 0.23}]
+    draw_rect locali [expr {$g1 + 0.135}] [expr {$yg - 0.295}] [expr {$g1 + 0.305}] [expr {$yp + 0.23}]
 
     # substrate and well taps
     set xt [expr {($g0 + $g1) / 2.0}]
-    bits_rect psubdiff     [expr {$xt - 0.245}] [expr {$yg - 0.07}] [expr {$xt + 0.245}] [expr {$yg + 0.275}]
-    bits_rect psubdiffcont [expr {$xt - 0.085}] [expr {$yg + 0.015}] [expr {$xt + 0.085}] [expr {$yg + 0.185}]
-    bits_rect locali       [expr {$xt - 0.085}] [expr {$yg - 0.085}] [expr {$xt + 0.085}] [expr {$yn - 0.23}]
+    draw_rect psubdiff     [expr {$xt - 0.245}] [expr {$yg - 0.07}] [expr {$xt + 0.245}] [expr {$yg + 0.275}]
+    draw_rect psubdiffcont [expr {$xt - 0.085}] [expr {$yg + 0.015}] [expr {$xt + 0.085}] [expr {$yg + 0.185}]
+    draw_rect locali       [expr {$xt - 0.085}] [expr {$yg - 0.085}] [expr {$xt + 0.085}] [expr {$yn - 0.23}]
     set xn [expr {$g1 - 0.22}]
-    bits_rect nsubdiff     [expr {$xn - 0.205}] [expr {$H - 0.145}] [expr {$xn + 0.205}] [expr {$H + 0.145}]
-    bits_rect nsubdiffcont [expr {$xn - 0.085}] [expr {$H - 0.085}] [expr {$xn + 0.085}] [expr {$H + 0.085}]
-    bits_rect locali       [expr {$xn - 0.085}] [expr {$H - 0.165}] [expr {$xn + 0.085}] [expr {$H + 0.165}]
+    draw_rect nsubdiff     [expr {$xn - 0.205}] [expr {$H - 0.145}] [expr {$xn + 0.205}] [expr {$H + 0.145}]
+    draw_rect nsubdiffcont [expr {$xn - 0.085}] [expr {$H - 0.085}] [expr {$xn + 0.085}] [expr {$H + 0.085}]
+    draw_rect locali       [expr {$xn - 0.085}] [expr {$H - 0.165}] [expr {$xn + 0.085}] [expr {$H + 0.165}]
 
     # supply straps
-    bits_rect locali [expr {$g0 + 0.135}] [expr {$yn - 0.23}] [expr {$g1 - 0.135}] [expr {$yn + 0.23}]
-    bits_rect locali [expr {$g0 + 0.135}] [expr {$yp - 0.23}] [expr {$g1 - 0.135}] [expr {$yp + 0.23}]
+    draw_rect locali [expr {$g0 + 0.135}] [expr {$yn - 0.23}] [expr {$g1 - 0.135}] [expr {$yn + 0.23}]
+    draw_rect locali [expr {$g0 + 0.135}] [expr {$yp - 0.23}] [expr {$g1 - 0.135}] [expr {$yp + 0.23}]
     bits_mcon $xt $yn
-    bits_rect metal1 [expr {$xt - 0.115}] [expr {$yn - 0.145}] [expr {$tvss + 0.18}] [expr {$yn + 0.145}]
-    bits_via1 $tvss $yn
+    draw_rect metal1 [expr {$xt - 0.115}] [expr {$yn - 0.145}] [expr {$tvss + 0.18}] [expr {$yn + 0.145}]
+    draw_via1 $tvss $yn
     bits_mcon $xt $yp
-    bits_rect metal1 [expr {$xt - 0.115}] [expr {$yp - 0.145}] [expr {$tvdd + 0.18}] [expr {$yp + 0.145}]
-    bits_via1 $tvdd $yp
+    draw_rect metal1 [expr {$xt - 0.115}] [expr {$yp - 0.145}] [expr {$tvdd + 0.18}] [expr {$yp + 0.145}]
+    draw_via1 $tvdd $yp
     bits_mcon $xn $H
-    bits_rect metal1 [expr {$xn - 0.115}] [expr {$H - 0.145}] [expr {$tvdd + 0.18}] [expr {$H + 0.145}]
-    bits_via1 $tvdd $H
+    draw_rect metal1 [expr {$xn - 0.115}] [expr {$H - 0.145}] [expr {$tvdd + 0.18}] [expr {$H + 0.145}]
+    draw_via1 $tvdd $H
 
     # read stack source to the VSS shield, taken below the RWL line
     set ys [expr {$rb - 0.14}]
     set yv [expr {$ys - 0.255}]
-    bits_rect locali [expr {$xr - 0.085}] [expr {$yv - 0.085}] [expr {$xr + 0.085}] [expr {$ys + 0.165}]
+    draw_rect locali [expr {$xr - 0.085}] [expr {$yv - 0.085}] [expr {$xr + 0.085}] [expr {$ys + 0.165}]
     bits_mcon $xr $yv
-    bits_rect metal1 [expr {$xr - 0.115}] [expr {$yv - 0.145}] [expr {$tvss + 0.18}] [expr {$yv + 0.145}]
-    bits_via1 $tvss $yv
+    draw_rect metal1 [expr {$xr - 0.115}] [expr {$yv - 0.145}] [expr {$tvss + 0.18}] [expr {$yv + 0.145}]
+    draw_via1 $tvss $yv
 
     # bitline contacts
-    bits_rect locali [expr {$xr - 0.085}] [expr {$H - 0.165}] [expr {$xr + 0.085}] [expr {$H + 0.165}]
+    draw_rect locali [expr {$xr - 0.085}] [expr {$H - 0.165}] [expr {$xr + 0.085}] [expr {$H + 0.165}]
     bits_mcon $xr $H
-    bits_via1 $trbl $H
+    draw_via1 $trbl $H
     bits_mcon $twbl $yg h
-    bits_via1 $twbl $yg
+    draw_via1 $twbl $yg
     set xb [expr {$g1 + 0.66}]
     bits_mcon $xb $yg h
-    bits_rect metal1 [expr {$twblb - 0.18}] [expr {$yg - 0.13}] [expr {$xb + 0.115}] [expr {$yg + 0.13}]
-    bits_via1 $twblb $yg
+    draw_rect metal1 [expr {$twblb - 0.18}] [expr {$yg - 0.13}] [expr {$xb + 0.115}] [expr {$yg + 0.13}]
+    draw_via1 $twblb $yg
 
     # wordlines
     set xw [expr {($g0 + $g1) / 2.0}]
-    bits_rect poly     [expr {$xw - 0.165}] 0.105 [expr {$xw + 0.165}] 0.435
-    bits_rect polycont [expr {$xw - 0.085}] 0.185 [expr {$xw + 0.085}] 0.355
-    bits_rect locali   [expr {$xw - 0.165}] 0.185 [expr {$xw + 0.165}] 0.355
+    draw_rect poly     [expr {$xw - 0.165}] 0.105 [expr {$xw + 0.165}] 0.435
+    draw_rect polycont [expr {$xw - 0.085}] 0.185 [expr {$xw + 0.085}] 0.355
+    draw_rect locali   [expr {$xw - 0.165}] 0.185 [expr {$xw + 0.165}] 0.355
     bits_mcon $xw 0.27 h
-    bits_rect metal1 0 0.07 $W 0.385
+    draw_rect metal1 0 0.07 $W 0.385
     set xl [expr {$xr + 0.715}]
-    bits_rect poly     [expr {$xl - 0.165}] [expr {$ra - 0.09}] [expr {$xl + 0.165}] [expr {$ra + 0.18}]
-    bits_rect polycont [expr {$xl - 0.085}] [expr {$ra - 0.04}] [expr {$xl + 0.085}] [expr {$ra + 0.13}]
-    bits_rect locali   [expr {$xl - 0.165}] [expr {$ra - 0.04}] [expr {$xl + 0.165}] [expr {$ra + 0.13}]
-    bits_rect mcon     [expr {$xl - 0.085}] [expr {$ra - 0.04}] [expr {$xl + 0.085}] [expr {$ra + 0.13}]
-    bits_rect metal1   [expr {$xl - 0.145}] [expr {$rb - 0.065}] [expr {$xl + 0.145}] [expr {$ra + 0.16}]
-    bits_rect metal1 0 [expr {$rb - 0.065}] $W [expr {$rb + 0.235}]
+    draw_rect poly     [expr {$xl - 0.165}] [expr {$ra - 0.09}] [expr {$xl + 0.165}] [expr {$ra + 0.18}]
+    draw_rect polycont [expr {$xl - 0.085}] [expr {$ra - 0.04}] [expr {$xl + 0.085}] [expr {$ra + 0.13}]
+    draw_rect locali   [expr {$xl - 0.165}] [expr {$ra - 0.04}] [expr {$xl + 0.165}] [expr {$ra + 0.13}]
+    draw_rect mcon     [expr {$xl - 0.085}] [expr {$ra - 0.04}] [expr {$xl + 0.085}] [expr {$ra + 0.13}]
+    draw_rect metal1   [expr {$xl - 0.145}] [expr {$rb - 0.065}] [expr {$xl + 0.145}] [expr {$ra + 0.16}]
+    draw_rect metal1 0 [expr {$rb - 0.065}] $W [expr {$rb + 0.235}]
 
     # metal2 column
     foreach x [list $twbl $twblb $tvdd $trbl $tvss] {
-        bits_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $H
+        draw_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $H
     }
 }
 
@@ -223,8 +208,8 @@ proc bits_array {} {
     # supply rails, one a row, alternating
     foreach {row net x} [list 0 VSS $tvss 1 VDD $tvdd 2 VSS $tvss 3 VDD $tvdd] {
         set y [expr {($row + 0.5) * $H}]
-        bits_rect metal3 0 [expr {$y - 0.3}] $W [expr {$y + 0.3}]
-        bits_via2 $x $y
+        draw_rect metal3 0 [expr {$y - 0.3}] $W [expr {$y + 0.3}]
+        draw_via2 $x $y
         box 0um [expr {$y - 0.3}]um ${W}um [expr {$y + 0.3}]um
         label $net c metal3
     }
@@ -232,7 +217,7 @@ proc bits_array {} {
     # pins
     # Labels need shapes of this cell, so each pin is repainted here.
     foreach {net x} [list WBL $twbl WBLB $twblb RBL $trbl] {
-        bits_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
+        draw_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
         label $net c metal2
     }
     for {set row 0} {$row < 4} {incr row} {
@@ -244,9 +229,9 @@ proc bits_array {} {
             set yw [expr {$base + $H - 0.2275}]
             set yr [expr {$base + 0.65 - 0.085}]
         }
-        bits_rect metal1 0 [expr {$yw - 0.1575}] 0.3 [expr {$yw + 0.1575}]
+        draw_rect metal1 0 [expr {$yw - 0.1575}] 0.3 [expr {$yw + 0.1575}]
         label WWL$row c metal1
-        bits_rect metal1 0 [expr {$yr - 0.15}] 0.3 [expr {$yr + 0.15}]
+        draw_rect metal1 0 [expr {$yr - 0.15}] 0.3 [expr {$yr + 0.15}]
         label RWL$row c metal1
     }
 }

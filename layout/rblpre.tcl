@@ -2,6 +2,8 @@
 # rblpre.tcl  read bitline precharge, equaliser and keepers
 # -----------------------------------------------------------------------------
 
+source layout/draw.tcl
+
 namespace eval rblpre {
     variable width  3.3
     variable height 6.0
@@ -23,39 +25,22 @@ namespace eval rblpre {
 # Drawing helpers
 # =============================================================================
 
-proc rblpre_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
 proc rblpre_mcon {x y} {
-    rblpre_rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rblpre_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
-proc rblpre_via1 {x y} {
-    rblpre_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rblpre_rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rblpre_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc rblpre_via2 {x y} {
-    rblpre_rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rblpre_rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rblpre_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    draw_rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    draw_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
 # li (or metal1) to metal3 on one spot
 proc rblpre_stack {x y {from li}} {
     if {$from eq "li"} {rblpre_mcon $x $y}
-    rblpre_via1 $x $y
-    rblpre_via2 $x $y
+    draw_via1 $x $y
+    draw_via2 $x $y
 }
 
 proc rblpre_polycont {x y} {
-    rblpre_rect poly     [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rblpre_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rblpre_rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    draw_rect poly     [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    draw_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    draw_rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
 # Places a generated pfet turned so that its gate runs along x, centred on
@@ -88,22 +73,22 @@ proc rblpre_keeper {side} {
     namespace upvar rblpre centre yc keeper xk tie xs
     set near [expr {$yc + $side * 0.135}]
     set far  [expr {$yc + $side * 2.625}]
-    rblpre_rect pdiff [expr {$xk - 0.21}] [expr {min($near, $far)}] [expr {$xk + 0.21}] [expr {max($near, $far)}]
+    draw_rect pdiff [expr {$xk - 0.21}] [expr {min($near, $far)}] [expr {$xk + 0.21}] [expr {max($near, $far)}]
     foreach offset {0.42 1.13 1.84} {
         set y0 [expr {$yc + $side * $offset}]
         set y1 [expr {$yc + $side * ($offset + 0.5)}]
         set lo [expr {min($y0, $y1)}]
         set hi [expr {max($y0, $y1)}]
-        rblpre_rect poly [expr {$xk - 0.34}] $lo [expr {$xk + 0.49}] $hi
-        rblpre_rect pmos [expr {$xk - 0.21}] $lo [expr {$xk + 0.21}] $hi
+        draw_rect poly [expr {$xk - 0.34}] $lo [expr {$xk + 0.49}] $hi
+        draw_rect pmos [expr {$xk - 0.21}] $lo [expr {$xk + 0.21}] $hi
     }
     set y0 [expr {$yc + $side * 0.42}]
     set y1 [expr {$yc + $side * 2.34}]
-    rblpre_rect poly [expr {$xk + 0.34}] [expr {min($y0, $y1)}] [expr {$xk + 0.49}] [expr {max($y0, $y1)}]
+    draw_rect poly [expr {$xk + 0.34}] [expr {min($y0, $y1)}] [expr {$xk + 0.49}] [expr {max($y0, $y1)}]
     foreach offset {0.28 2.48} {
         set y [expr {$yc + $side * $offset}]
-        rblpre_rect pdiffc [expr {$xk - 0.085}] [expr {$y - 0.085}] [expr {$xk + 0.085}] [expr {$y + 0.085}]
-        rblpre_rect locali [expr {$xk - 0.085}] [expr {$y - 0.165}] [expr {$xk + 0.085}] [expr {$y + 0.165}]
+        draw_rect pdiffc [expr {$xk - 0.085}] [expr {$y - 0.085}] [expr {$xk + 0.085}] [expr {$y + 0.085}]
+        draw_rect locali [expr {$xk - 0.085}] [expr {$y - 0.165}] [expr {$xk + 0.085}] [expr {$y + 0.165}]
     }
 
     # gates to VSS, contacted beside the middle of the gate nearest the
@@ -128,16 +113,16 @@ proc rblpre_draw {} {
     rblpre_fet xpre1 0.84 $xa [expr {$yc + 1.0}]
     rblpre_keeper -1
     rblpre_keeper 1
-    rblpre_rect nwell [expr {$xa - 0.75}] [expr {$yc - 2.805}] [expr {$xk + 0.39}] [expr {$yc + 2.805}]
+    draw_rect nwell [expr {$xa - 0.75}] [expr {$yc - 2.805}] [expr {$xk + 0.39}] [expr {$yc + 2.805}]
 
     # PCH_B spine
-    rblpre_rect poly [expr {$xp - 0.1}] [expr {$yc - 1.075}] [expr {$xp + 0.05}] [expr {$yc + 1.075}]
+    draw_rect poly [expr {$xp - 0.1}] [expr {$yc - 1.075}] [expr {$xp + 0.05}] [expr {$yc + 1.075}]
     foreach y [list [expr {$yc - 1.0}] $yc [expr {$yc + 1.0}]] end {0.54 0.33 0.54} {
-        rblpre_rect poly [expr {$xp - 0.1}] [expr {$y - 0.075}] [expr {$xa - $end}] [expr {$y + 0.075}]
+        draw_rect poly [expr {$xp - 0.1}] [expr {$y - 0.075}] [expr {$xa - $end}] [expr {$y + 0.075}]
     }
     rblpre_polycont $xp $yc
     rblpre_stack $xp $yc
-    rblpre_rect metal3 0 [expr {$yc - 0.165}] [expr {$xp + 0.19}] [expr {$yc + 0.165}]
+    draw_rect metal3 0 [expr {$yc - 0.165}] [expr {$xp + 0.19}] [expr {$yc + 0.165}]
     box 0um [expr {$yc - 0.165}]um 0.3um [expr {$yc + 0.165}]um
     label PCH_B c metal3
 
@@ -146,16 +131,16 @@ proc rblpre_draw {} {
         set ye [expr {$yc + $side * 0.22}]
         set yd [expr {$yc + $side * 0.78}]
         set yk [expr {$yc + $side * 0.28}]
-        rblpre_rect locali [expr {$xa - 0.085}] [expr {min($ye, $yd)}] [expr {$xa + 0.085}] [expr {max($ye, $yd)}]
-        rblpre_rect locali $xa [expr {$yk - 0.085}] $xk [expr {$yk + 0.085}]
+        draw_rect locali [expr {$xa - 0.085}] [expr {min($ye, $yd)}] [expr {$xa + 0.085}] [expr {max($ye, $yd)}]
+        draw_rect locali $xa [expr {$yk - 0.085}] $xk [expr {$yk + 0.085}]
         rblpre_mcon $xb $yk
-        rblpre_via1 $xb $yk
+        draw_via1 $xb $yk
         if {$side < 0} {
-            rblpre_rect metal2 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] $yk
-            rblpre_rect metal2 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] 0.3
+            draw_rect metal2 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] $yk
+            draw_rect metal2 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] 0.3
         } else {
-            rblpre_rect metal2 [expr {$xb - 0.15}] $yk [expr {$xb + 0.15}] $H
-            rblpre_rect metal2 [expr {$xb - 0.15}] [expr {$H - 0.3}] [expr {$xb + 0.15}] $H
+            draw_rect metal2 [expr {$xb - 0.15}] $yk [expr {$xb + 0.15}] $H
+            draw_rect metal2 [expr {$xb - 0.15}] [expr {$H - 0.3}] [expr {$xb + 0.15}] $H
         }
         label $name c metal2
 
@@ -165,34 +150,34 @@ proc rblpre_draw {} {
         set yt [expr {$yc + $side * 0.67}]
         set yp [expr {$yc + $side * 1.22}]
         set yf [expr {$yc + $side * 2.48}]
-        rblpre_rect nsubdiff     [expr {$xa - 0.205}] [expr {$yv - 0.145}] [expr {$xa + 0.205}] [expr {$yv + 0.145}]
-        rblpre_rect nsubdiffcont [expr {$xa - 0.085}] [expr {$yv - 0.085}] [expr {$xa + 0.085}] [expr {$yv + 0.085}]
-        rblpre_rect locali       [expr {$xa - 0.085}] [expr {$yv - 0.165}] [expr {$xa + 0.085}] [expr {$yv + 0.165}]
+        draw_rect nsubdiff     [expr {$xa - 0.205}] [expr {$yv - 0.145}] [expr {$xa + 0.205}] [expr {$yv + 0.145}]
+        draw_rect nsubdiffcont [expr {$xa - 0.085}] [expr {$yv - 0.085}] [expr {$xa + 0.085}] [expr {$yv + 0.085}]
+        draw_rect locali       [expr {$xa - 0.085}] [expr {$yv - 0.165}] [expr {$xa + 0.085}] [expr {$yv + 0.165}]
         rblpre_mcon $xa $yp
         rblpre_stack $xa $yv
-        rblpre_rect metal1 [expr {$xa - 0.145}] [expr {min($yp, $yv)}] [expr {$xa + 0.145}] [expr {max($yp, $yv)}]
+        draw_rect metal1 [expr {$xa - 0.145}] [expr {min($yp, $yv)}] [expr {$xa + 0.145}] [expr {max($yp, $yv)}]
         rblpre_mcon $xk $yf
         rblpre_stack $xk $yv m1
-        rblpre_rect metal1 [expr {$xk - 0.145}] [expr {min($yf, $yv)}] [expr {$xk + 0.145}] [expr {max($yf, $yv)}]
+        draw_rect metal1 [expr {$xk - 0.145}] [expr {min($yf, $yv)}] [expr {$xk + 0.145}] [expr {max($yf, $yv)}]
         rblpre_stack $xs $yt
         foreach {net y} [list VDD $yv VSS $ys] {
-            rblpre_rect metal3 0 [expr {$y - 0.3}] $W [expr {$y + 0.3}]
+            draw_rect metal3 0 [expr {$y - 0.3}] $W [expr {$y + 0.3}]
             label $net c metal3
         }
     }
 
     # substrate tap between the VSS contacts
     set xt [expr {$xs + 0.14}]
-    rblpre_rect psubdiff     [expr {$xt - 0.145}] [expr {$yc - 0.205}] [expr {$xt + 0.145}] [expr {$yc + 0.205}]
-    rblpre_rect psubdiffcont [expr {$xt - 0.085}] [expr {$yc - 0.085}] [expr {$xt + 0.085}] [expr {$yc + 0.085}]
-    rblpre_rect locali       [expr {$xt - 0.085}] [expr {$yc - 0.165}] [expr {$xt + 0.085}] [expr {$yc + 0.165}]
+    draw_rect psubdiff     [expr {$xt - 0.145}] [expr {$yc - 0.205}] [expr {$xt + 0.145}] [expr {$yc + 0.205}]
+    draw_rect psubdiffcont [expr {$xt - 0.085}] [expr {$yc - 0.085}] [expr {$xt + 0.085}] [expr {$yc + 0.085}]
+    draw_rect locali       [expr {$xt - 0.085}] [expr {$yc - 0.165}] [expr {$xt + 0.085}] [expr {$yc + 0.165}]
     rblpre_mcon $xt $yc
-    rblpre_rect metal1 [expr {$xs - 0.18}] [expr {$yc - 0.13}] [expr {$xt + 0.145}] [expr {$yc + 0.13}]
-    rblpre_via1 $xs $yc
+    draw_rect metal1 [expr {$xs - 0.18}] [expr {$yc - 0.13}] [expr {$xt + 0.145}] [expr {$yc + 0.13}]
+    draw_via1 $xs $yc
 
     # the two halves' supplies joined on metal2
-    rblpre_rect metal2 [expr {$xa - 0.15}] [expr {$yc - $dvdd}] [expr {$xa + 0.15}] [expr {$yc + $dvdd}]
-    rblpre_rect metal2 [expr {$xs - 0.15}] [expr {$yc - 0.67}] [expr {$xs + 0.15}] [expr {$yc + 0.67}]
+    draw_rect metal2 [expr {$xa - 0.15}] [expr {$yc - $dvdd}] [expr {$xa + 0.15}] [expr {$yc + $dvdd}]
+    draw_rect metal2 [expr {$xs - 0.15}] [expr {$yc - 0.67}] [expr {$xs + 0.15}] [expr {$yc + 0.67}]
 }
 
 # Snap and units are the caller's, so both are put back afterwards.
