@@ -39,7 +39,7 @@ The macro's pins are listed below. An access starts at the rising CLK edge (E0) 
 
 The controller registers the request at E0 and raises RWL_EN with the address. Two kit delay cells hold RWL_EN back in the row path, so the sector enable stays the last input to reach the row gates. SAE is the CLK high phase after E0 (E1), cut out by a kit clock gate whose enable settles half a period ahead, and an AND-OR cell holds it until precharge starts at the next rising edge. The read window therefore runs from the wordline to SAE and does not depend on the CLK high time, which may lie between 45% and 55% of the period. The benches run at 55%. A write and a read of different rows in one access are independent. A read of the row being written in the same access returns undefined data.
 
-The table gives the events of a read at 100 MHz, as the schematic macro shows them at ss_cold (pattern and read benches, 2026-12-22).
+The table gives the events of a read at 100 MHz at ss_cold with the extracted slice (pattern and read benches, 2026-12-22).
 
 | Time from E0 | Event |
 |--------------|-------|
@@ -47,36 +47,57 @@ The table gives the events of a read at 100 MHz, as the schematic macro shows th
 | 1.63 ns      | Controller outputs move (clock tree and clock-to-Q of the flip-flops, 1.53 ns) |
 | 2.6 to 2.9 ns | Read wordline up |
 | 3.13 ns      | SAE at the columns (10% of its swing) |
-| 4.53 ns      | DOUT valid, worst of the pattern |
-| 5.0 ns       | Precharge starts and SAE falls |
+| 4.75 ns      | DOUT valid in the read bench (5.19 ns at worst over the pattern) |
+| 6.5 ns       | Precharge starts (E2 and the controller delay) and SAE falls |
 | 10 ns        | Next E0 |
 
 ## 3. Results
 
-The figures below come from the schematic (no layout is drawn yet), from the `.ci/run` of this revision on 2026-12-21, which runs every bench through `signoff run` at the corners of its rows. The specification asks for extracted transistors in most of these rows, so none of them is signed off yet (signoff/pending).
+The figures below come from the `.ci/run` rehearsal of this revision on a clean clone (2026-12-22), which runs every bench through `signoff run` at the corners of its rows. Every bench that holds the column slice simulates its capacitance-only extraction (build/extracted/slice.spice, from layout/slice.tcl). The decoders, write driver, the other bitcells and read ports, the controller's kit buffers and clock gate, and the column loads stay schematic with estimated wire, so the netlist column says "extracted slice" where the slice is drawn. Rows not met are listed in signoff/pending.
 
 | Figure | Specification | Result | Run | Netlist |
 |--------|---------------|--------|-----|---------|
-| Failed reads, checkerboard and inverse with same-access write and read (66 checks) | 0 at every corner | 0 at tt, ss_cold, ff_hot, fs_hot and sf_hot | pattern, five corners | schematic |
-| Clock to valid output | at most 5 ns at every corner | 4.68 ns at ss_cold (tt 4.31, fs_hot 4.62, sf_hot 4.54, ff_hot 4.13) | pattern, five corners | schematic |
-| Trip sigma at S2 | at most 12 mV at tt (stretch 8 mV) | 7.06 mV with sector 0 selected, 7.61 mV with sector 1 | trip, 50 samples at tt | schematic |
-| Read-0 margin, worst | at least 40 mV at every corner | 91.5 mV at ss_cold with sector 1 selected | trip (50 samples) and read, five corners | schematic |
-| Read-1 margin, worst | at least 40 mV at every corner | 560 mV at fs_hot with sector 1 selected | trip (50 samples) and read, five corners | schematic |
-| Read bitline capacitance, larger sector | under 60 fF | 52.7 fF at ss_cold (tt 47.3) | rblcap, five corners | schematic |
-| Macro supply current, read and write every access at 100 MHz | at most 3 mA at tt | 1.14 mA (column 0.058 mA x 16, row path 0.216 mA) | power at tt | schematic |
-| Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 3.05 ns | pattern200 at tt | schematic |
+| Failed reads, checkerboard and inverse with same-access write and read (66 checks) | 0 at every corner | 0 at tt, ss_cold, ff_hot, fs_hot and sf_hot | pattern, five corners | extracted slice |
+| Clock to valid output | at most 5 ns at every corner | 5.19 ns at ss_cold, missed by 0.19 ns (tt 4.29, fs_hot 4.81, sf_hot 4.71, ff_hot 3.93); with the schematic slice 4.53 ns at ss_cold | pattern, five corners | extracted slice |
+| Clock to valid output at the slowest crossing | at most 5 ns | 5.25 ns at ss, 1.62 V, 105 C, missed by 0.25 ns | make crossings, pattern at ss_hot | extracted slice |
+| Trip sigma at S2 | at most 12 mV at tt (stretch 8 mV) | 7.31 mV with sector 0 selected, 7.42 mV with sector 1 | trip, 50 samples at tt | extracted slice |
+| Read-0 margin, worst | at least 40 mV at every corner | 164.5 mV at ss_cold with sector 0 selected | trip (50 samples) and read, five corners | extracted slice |
+| Read-1 margin, worst | at least 40 mV at every corner | 140.4 mV at fs_hot with sector 1 selected | trip (50 samples) and read, five corners | extracted slice |
+| Read bitline capacitance, larger sector | under 60 fF | 74.3 fF at ss_cold, missed (tt 69.2 fF); the drawn slice holds 34.4 fF of it where the first cut's estimate booked 12.8 fF | rblcap, five corners | extracted slice |
+| Macro supply current, read and write every access at 100 MHz | at most 3 mA at tt | 1.74 mA (column 0.093 mA x 16, row path 0.245 mA), without the controller's own flip-flops and clock tree | power at tt | extracted slice |
+| Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 3.01 ns | pattern200 at tt | extracted slice |
 
-The margins are built as the specification defines them, from the trip mean and sigma of 50 fixed-seed samples at S2 and the read bench's worst droop and smallest differential at the same corner, both taken as reference minus selected bitline at SAE (10% of its swing at the column). The table below gives them at each corner, with the sector that is worse, from the same run.
+The margins are built as the specification defines them, from the trip mean and sigma of 50 fixed-seed samples at S2 and the read bench's worst droop and smallest differential at the same corner, both taken as reference minus selected bitline at SAE (10% of its swing at the column). The table below gives them at each corner, from the same run, on the extracted slice.
 
 | Corner | Trip mean, sector 0 / 1 (mV) | Trip sigma, sector 0 / 1 (mV) | Droop (mV) | Differential (mV) | Read-0 margin (mV) | Read-1 margin (mV) |
 |--------|-------------|------------|------|--------|-------|--------|
-| tt      | 206.5 / 205.8 | 7.06 / 7.61 | 18.4 | 1481 | 153.1 | 1241 |
-| ss_cold | 137.7 / 137.3 | 7.19 / 7.62 | 11.5 | 765  | 91.5  | 594  |
-| ff_hot  | 257.5 / 256.6 | 7.54 / 8.50 | 19.4 | 1840 | 199.0 | 1545 |
-| fs_hot  | 181.6 / 181.0 | 7.15 / 7.60 | 12.0 | 775  | 134.8 | 560  |
-| sf_hot  | 188.8 / 188.2 | 6.84 / 8.02 | 16.5 | 1246 | 135.6 | 1022 |
+| tt      | 281.1 / 285.0 | 7.31 / 7.42 | 11.6 | 1559 | 236.6 | 1241 |
+| ss_cold | 202.3 / 205.0 | 7.24 / 7.57 | 5.3  | 391  | 164.5 | 152.1 |
+| ff_hot  | 366.3 / 370.8 | 7.84 / 7.98 | 10.7 | 1857 | 320.2 | 1450 |
+| fs_hot  | 241.3 / 244.6 | 7.18 / 7.51 | 6.1  | 419  | 202.9 | 140.4 |
+| sf_hot  | 260.8 / 264.2 | 7.13 / 7.26 | 7.3  | 692  | 221.4 | 395.5 |
 
-After `make test` the same figures are in build/signoff/oshskewread/spec/table.md.
+Each margin is the worse of the two sectors. The trip mean at tt is 281 mV on the extracted slice, against 206.5 mV in the first cut's schematic run, because the latch's drawn wiring slows its decision. The two sectors agree within 5 mV.
+
+The supply-current figure leaves out the controller's own flip-flops and clock tree, because the co-simulated controller draws no current. The flow's power report is to add it.
+
+The crossings of supply, temperature and passives that the sign-off corners leave out were run once by `make crossings` on the extracted slice (runs/crossings, 2026-12-22). The table gives each crossing's nominal trip of both sectors and the read bench's worst droop and smallest differential, and access where the pattern ran.
+
+| Crossing | Process, VDD, temperature, passives | Trip, sector 0 / 1 (mV) | Droop (mV) | Differential (mV) | Access (ns) |
+|----------|------------------------------------|-------------------------|------------|-------------------|-------------|
+| ss_hot        | ss, 1.62 V, 105 C, high | 249.2 / 251.3 | 5.7  | 332  | 5.25, 0 failed reads |
+| ff_cold       | ff, 1.98 V, -40 C, low  | 330.1 / 331.7 | 9.3  | 1901 | 3.78, 0 failed reads |
+| ff_low_hot    | ff, 1.62 V, 105 C, low  | 256.7 / 258.3 | 7.4  | 823  | not run |
+| fs_cold       | fs, 1.62 V, -40 C, typical | 197.7 / 200.0 | 5.7 | 521 | not run |
+| sf_cold       | sf, 1.62 V, -40 C, typical | 214.9 / 218.1 | 7.3 | 822 | not run |
+| ss_cold_lowrc | ss, 1.62 V, -40 C, low  | 198.7 / 198.8 | 5.3  | 518  | not run |
+| ff_hot_highrc | ff, 1.98 V, 105 C, high | 374.0 / 377.3 | 13.2 | 1829 | not run |
+
+The slowest crossing, ss_hot, misses the 5 ns access limit by 0.25 ns, as ss_cold does, and is listed. Its read-1 margin is about 50 mV if its trip sigma matches the 7.2 mV of ss_cold (the crossing ran no mismatch samples), which is the thinnest margin found. Every read returned the right data at every crossing.
+
+The drawn slice is shown below, from `make layout-plot` of this revision (the drawn layout). Sector 0's four bitcells lie below the latch and sector 1's, flipped, above it; the precharge sits on the latch's centre line at its right.
+
+![Drawn column slice](doc/slice_layout.png)
 
 ## 4. Use
 
