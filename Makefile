@@ -74,7 +74,7 @@ skew-sweep: layout
 	mkdir -p $(RUNS)
 	for skew in 1 2 3; do \
 	  record=$(RUNS)/skew_sweep_$(CORNER)_s$$skew.txt; \
-	  echo "# make skew-sweep CORNER=$(CORNER) SAMPLES=$(SAMPLES), skew S$$skew, schematic" > $$record; \
+	  echo "# make skew-sweep CORNER=$(CORNER) SAMPLES=$(SAMPLES), skew S$$skew, extracted slice" > $$record; \
 	  $(SIGNOFF) sim -j $(JOBS) $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$$skew >> $$record 2>&1; \
 	  echo "# exit status $$?" >> $$record; \
 	done
