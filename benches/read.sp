@@ -53,6 +53,11 @@ save v(xm.sae) v(rbl0a) v(rbl1a) v(rbl0b) v(rbl1b) v(douta) v(doutb) v(clk)
 run
 let half = vddc/2
 
+* waveforms for the datasheet's read plot
+set wr_singlescale
+set wr_vecnames
+wrdata read.dat v(clk) v(xm.sae) v(rbl0a) v(rbl1a) v(rbl0b) v(rbl1b) v(douta) v(doutb)
+
 * SAE of each read, at 10% of its swing at the column pin, before the
 * latch's kick-back reaches the bitlines; the trip bench takes the same point
 let tenth = vddc/10
