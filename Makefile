@@ -19,7 +19,7 @@ endif
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,fs_cold,sf_cold,ss_cold_lowrc,ff_hot_highrc
 RUNS    := runs
 
-.PHONY: all rtl layout lvs pex layout-plot stimulus pattern pattern200 trip skew-sweep crossings read power rblcap decode unit test clean
+.PHONY: all rtl layout lvs pex layout-plot stimulus pattern pattern200 trip skew-sweep crossings read power rblcap decode model-check logic flow datasheet unit test clean
 
 all: rtl layout
 
@@ -69,6 +69,18 @@ pattern pattern200 read power rblcap decode: rtl layout
 trip: layout
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$(SKEW)
 
+# The array model's parameters from block runs, and its march against the
+# transistors' own access
+model-check: rtl layout
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) model --corner $(CORNER)
+
+# The controller's own bench and reset test around the model, and its flow
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
 # Every setting is recorded, a failing one too.
 skew-sweep: layout
 	mkdir -p $(RUNS)
@@ -90,6 +102,19 @@ crossings: rtl layout
 	run trip trip --corner $(CROSSINGS) --samples 0 --at sector=0,1; \
 	run read read --corner $(CROSSINGS); \
 	run pattern pattern --corner ss_hot,ff_cold
+
+# =============================================================================
+# Datasheet
+# =============================================================================
+# From the last signoff run of the macro: doc/datasheet.rst and its plots are
+# committed, and this remakes them.
+
+RUN_DIR := build/signoff/oshskewread
+
+datasheet:
+	test -s $(RUN_DIR)/report.json || { echo "datasheet: run make test first, $(RUN_DIR) holds no report"; exit 1; }
+	$(PYTHON) -m tools.datasheet --run $(RUN_DIR) --template doc/datasheet.in.rst --out doc/datasheet.rst
+	$(PYTHON) -m tools.plots --run $(RUN_DIR) --records $(RUNS) --out doc
 
 # =============================================================================
 # Tests and sign-off

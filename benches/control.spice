@@ -9,24 +9,22 @@
 * Controller delay
 * =============================================================================
 * d_cosim has no clock-to-output delay of its own, so its model carries the
-* delay from the CLK pin to a flip-flop output: two clock-tree buffers and
-* the clock-to-Q of sky130_fd_sc_hd__dfrtp_1, the flip-flop with reset that
-* rdctl maps to. A delay on the input bridges instead stops the run with a
-* time reversal in the Icarus shim. A deck knows its corner only by its
-* supply, so every deck at 1.62 V takes the slower of the two 1.60 V tables.
-* Figures are the kit Liberty's, interpolated at the slew and load given,
-* worse edge of each. The clock reaches the flip-flops through the buffers'
-* rising edges, and each stage's input slew is the output transition of the
-* one before.
+* delay from the CLK pin to a controller output. The figures are the routed
+* controller's worst CLK-to-output delay at each Liberty corner, from the
+* flow bench (flow/run.sh: OpenRCX parasitics, the built clock tree of two
+* buffers, each output loaded with a kit buffer input and 15 fF, no derate).
+* A delay on the input bridges instead stops the run with a time reversal in
+* the Icarus shim. A deck knows its corner only by its supply, so every deck
+* at 1.62 V takes the slower of the two 1.60 V corners.
 *
-* | Table        | clkbuf_8, 4 clkbuf_4 + 15 fF | clkbuf_4, 12 dfrtp_1 + 15 fF | dfrtp_1 CLK to Q, 6.5 fF | Sum     |
-* |--------------|------------------------------|------------------------------|--------------------------|---------|
-* | ss_n40C_1v60 | 0.291 ns (0.15 ns in)        | 0.374 ns                     | 0.869 ns (Q falling)     | 1.53 ns |
-* | ss_100C_1v60 | 0.280 ns                     | 0.344 ns                     | 0.826 ns                 | 1.45 ns |
-* | tt_025C_1v80 | 0.174 ns                     | 0.195 ns                     | 0.402 ns                 | 0.77 ns |
-* | ff_100C_1v95 | 0.126 ns                     | 0.140 ns                     | 0.263 ns                 | 0.53 ns |
+* | Liberty corner | Routed  | Kit Liberty, two buffers and dfrtp_1 at 6.5 fF |
+* |----------------|---------|------------------------------------------------|
+* | ss_n40C_1v60   | 1.51 ns | 1.53 ns                                        |
+* | ss_100C_1v60   | 1.46 ns | 1.45 ns                                        |
+* | tt_025C_1v80   | 0.77 ns | 0.77 ns                                        |
+* | ff_100C_1v95   | 0.54 ns | 0.53 ns                                        |
 
-.param ctl_delay = {vdd < 1.71 ? 1.53n : (vdd < 1.89 ? 0.77n : 0.53n)}
+.param ctl_delay = {vdd < 1.71 ? 1.51n : (vdd < 1.89 ? 0.77n : 0.54n)}
 
 .subckt control
 + CLK RST_N RE RA0 RA1 RA2 RA3 RA4 RA5 RA6 WE WA0
