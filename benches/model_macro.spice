@@ -98,7 +98,7 @@ CDOUT DOUT 0 20f
 * operating point.
 
 .options klu bypass=1 xtrtol=7
-.tran 0.5n 62.6n uic
+.tran 0.5n 62.6n 0 50p uic
 
 .control
 save v(clk) v(dout) v(rbl0) v(rbl1)

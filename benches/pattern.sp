@@ -26,9 +26,12 @@ CDOUT DOUT 0 20f
 * more than halve the time, and xtrtol keeps the usual truncation tolerance,
 * which ngspice otherwise cuts to 1 for the controller's XSPICE devices. The
 * run starts from the stored data in .ic, with no operating point, and the
-* controller holds the macro in reset while the supplies settle.
+* controller holds the macro in reset while the supplies settle. The step is
+* held to 50 ps: with steps of up to 0.5 ns, access at ss_cold read 5.21 ns
+* (5.18 ns at 100 ps) against 5.06 ns at 50 ps, because SAE and DOUT moved
+* with the step.
 .options klu bypass=1 xtrtol=7
-.tran 0.5n {tstop} uic
+.tran 0.5n {tstop} 0 50p uic
 
 .control
 save v(clk) v(dout) v(rbl0) v(rbl1)

@@ -26,9 +26,11 @@ CDOUT DOUT 0 20f
 * more than halve the time, and xtrtol keeps the usual truncation tolerance,
 * which ngspice otherwise cuts to 1 for the controller's XSPICE devices. The
 * run starts from the stored data in .ic, with no operating point, and the
-* controller holds the macro in reset while the supplies settle.
+* controller holds the macro in reset while the supplies settle. The step is
+* held to 50 ps, as in the pattern bench, where steps of up to 0.5 ns moved
+* access at ss_cold by 0.15 ns.
 .options klu bypass=1 xtrtol=7
-.tran 0.5n {tstop} uic
+.tran 0.5n {tstop} 0 50p uic
 
 .control
 save v(clk) v(dout) v(rbl0) v(rbl1)

@@ -83,6 +83,30 @@ Each entry below is a failure met while building the first cut, with its cause a
    * - With the extracted slice, the trip found depended on the search's path: 180 or 257 mV at ss_cold, 228 or 260 mV at fs_hot, with first targets 80 mV apart. The schematic gave 135 and 137 mV.
      - Near the trip the extracted latch and its output latch need more than the bench's 1 ns of SAE at ss_cold, so DOUT kept the previous read's value over a band of about 75 mV.
      - The trip bench holds SAE high for 2 ns, as the macro holds it until precharge, in a 4.05 ns cycle. The two paths then agree within 4.4 mV at ss_cold and 0.2 mV at fs_hot.
+   * - After the latch was compacted, the trip search took a median of 7 to 9 reads a run at the five corners, and up to 12 (CI rehearsal of the compacted latch).
+     - Its first target was still fitted to the first-cut latch, 61 mV above the nominal trip at ss_cold and 19 mV above it at tt.
+     - The first target is fitted again to both sectors' nominal trips at the five corners, within 10 mV. The nominal runs of both sectors at the five corners then took 4 to 6 reads, and their trips moved by under 1.5 mV, inside the search's 2 mV bracket.
+   * - With a predecoder line wired to the wrong address bit, the decode bench stopped with no figure instead of counting wrong wordlines.
+     - A wordline that never rises leaves its crossing measure unfound, and a failed measure voids the run.
+     - The bench lists those measures under may_fail. The deck already counts such a wordline as wrong, and now reports 10 wrong wordlines for that slip.
+   * - In the model's column run, the read-0 rate of the selected bitline came out negative at ss_cold.
+     - The release of precharge lifts both bitlines about 10 mV above VDD, and the rate was taken from VDD.
+     - Each rate runs from the bitline's own level at the wordline's 50% point.
+   * - In the model's column run, SAE driven through a kit buffer reached the latch 0.14 ns after the row-path run put it there at ss_cold.
+     - The buffer's own delay was added to the row path's.
+     - SAE and the wordlines are ramps on the pins, at the times and edges that the row-path run measured.
+   * - The controller's flow missed setup by 0.2 to 0.6 ns at ss_n40C_1v60.
+     - SEL0 resets high and mapped to a set flip-flop (1.39 ns from clock to output against 0.83 ns for dfrtp_1), and the load enables mapped to mux2 cells (0.73 to 0.85 ns from select). The request gates the load of about 35 flip-flops, so inputs at 1.6 ns after the edge could not close.
+     - The set flip-flops and mux2 cells are kept out of the mapping, and inputs must be valid 1.0 ns after the CLK edge. Setup slack is then 17 ps against the 1.6 ns output bound.
+   * - With no input hold time, the flow's hold repair stopped at -34 ps at ff_100C_1v95.
+     - An input that changes on the CLK edge races the clock tree to the input flip-flops.
+     - Inputs must hold 0.1 ns past the edge, which a user's flip-flop (0.26 ns from clock to output at ff_100C_1v95) gives with 0.16 ns of clock skew to spare.
+   * - Synthesis merged the RWL_EN and SAE_EN flip-flops, which share their input, and drove SAE_EN through a buffer.
+     - Equal registers are merged unless kept.
+     - The flow gives each output port a flip-flop of its own before the repair (flow/ports.tcl).
+   * - Access in the pattern bench moved with the solver's step: 5.21 ns at ss_cold with steps of up to 0.5 ns, 5.18 ns at 100 ps and 5.06 ns at 50 ps. The model's row-path run saw SAE move by 85 ps between 0.5 ns and 20 ps steps.
+     - The deck set no maximum step, so ngspice took up to 0.5 ns between points, and the truncation tolerance that xtrtol keeps at 7 let the SAE and DOUT edges fall between them.
+     - The pattern, pattern200 and model macro runs hold the step to 50 ps, which costs about a quarter more time a run.
 
 2. Departures from the plan
 ---------------------------

@@ -5,7 +5,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -273,17 +272,16 @@ class Runner:
     def ngspice(self, name, deck, block):
         """Run one deck; its log is NAME.log. Any ngspice error fails the check."""
         log = os.path.join(self.folder, f"{name}.log")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=stream,
-                                    stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        self.cpu[block] = self.cpu.get(block, 0.0) + used
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=stream,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[block] = self.cpu.get(block, 0.0) + usage.ru_utime + usage.ru_stime
         with open(log) as stream:
             text = stream.read()
-        if result.returncode != 0:
-            raise ModelCheckError(f"ngspice exited with {result.returncode} on {deck}; see {log}")
+        if process.returncode != 0:
+            raise ModelCheckError(f"ngspice exited with {process.returncode} on {deck}; see {log}")
         errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
         if errors:
             raise ModelCheckError(f"ngspice reported '{errors[0].strip()}' on {deck}; see {log}")
@@ -448,7 +446,8 @@ def main():
         write_parameters(params_path, params, corner)
         failed, model_access = march(folder, params_path)
 
-        # transistors
+        # Transistors, last and alone: a whole-macro run holds some 3 GB,
+        # as much as any other run that CI may hold beside it.
         transistor_access = runner.macro(vdd, control)
     except (ModelCheckError, ValueError, OSError) as error:
         print(f"model_check: error: {error}", file=sys.stderr)

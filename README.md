@@ -113,13 +113,15 @@ The tests, which build everything, run the project's own tests and then `signoff
 
 `make layout` draws the column slice (build/layout/slice.gds) from layout/slice.tcl, which places the blocks of layout/asa.tcl, layout/bits.tcl and layout/rblpre.tcl. `make lvs` runs the match of signoff/slice.toml, and `make pex` writes the capacitance-only extraction to build/extracted/slice.spice, which every bench that holds the slice simulates. `make layout-plot` remakes doc/slice_layout.png.
 
+`make model-check CORNER=ss_cold` runs the model bench at one corner: block runs of the row path, the critical column and the trip give the parameters of the real-number model (model/), which then runs its 128-word march in Icarus and is compared with a short transistor run of the whole macro. `make logic` runs the self-checking bench of the controller around the model and the Icarus reset test, and `make flow` takes the controller through the kit's stock OpenROAD flow (flow/run.sh) and times it after routing. `make datasheet` writes doc/datasheet.rst and its plots from the last `make test`.
+
 `make crossings` runs trip, read and pattern once, outside CI, at the crossings of supply, temperature and passives that the sign-off corners leave out (runs/crossings.toml), and records each result with its command under runs/crossings/.
 
 `make test` and `make crossings` give signoff a -j bounded by the free memory at 3.6 GB a run as well as by the cores, because a whole-macro run holds up to 3.6 GB.
 
 ## 5. Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic (the slice's layout), KLayout (the layout plot), the SKY130 kit under PDK_ROOT, Python 3 with NumPy, and pytest for the tests. `.ci/run` installs what a registry serves and checks for the rest.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic (the slice's layout), KLayout (the layout plot), OpenROAD, Yosys and the OpenROAD flow scripts under FLOW_HOME (the controller's flow), the SKY130 kit under PDK_ROOT, Python 3 with NumPy, pytest for the tests, and Matplotlib for `make datasheet`. `.ci/run` installs what a registry serves and checks for the rest.
 
 ## 6. Files
 
@@ -129,10 +131,12 @@ The table lists where each part lives.
 |------|----------|
 | cells/ | One SPICE subcircuit per block: bitcell, rdport, rblpre, asa, wdrv, rowdec, slice |
 | rtl/ | rdctl.sv, the read-cycle controller, and its d_cosim wrapper |
+| model/ | The real-number model of the array and sense path, the macro model with the controller, its march and the parameters of a tt run |
+| flow/ | The controller's OpenROAD flow: configuration, constraints and the script that runs and times it |
 | benches/ | ngspice decks of the benches, the column level (column.spice), the controller as the decks see it (control.spice), and generated stimulus and array files |
-| tools/ | The pattern sequence, the generators of the stimulus and array files, and the pattern measurement |
+| tools/ | The pattern sequence, the generators of the stimulus and array files, the pattern, model and flow measurements, and the datasheet and its plots |
 | layout/ | The Magic Tcl of the drawn slice and its blocks, and the layout plot script |
 | signoff/ | The sign-off configurations of the macro and of the drawn slice, the locked limits and the pending list |
 | runs/ | Recorded runs outside CI: the skew sweep, and the crossings with their configuration |
-| tests/ | Tests of the measurement and the generators, and the planted faults (tests/faults/) |
-| doc/ | Design review, design notes and the layout plot |
+| tests/ | Tests of the measurements and the generators, the controller's logic bench and reset test (tests/logic/), and the planted faults (tests/faults/) |
+| doc/ | Datasheet (generated from doc/datasheet.in.rst), its plots, design review, design notes and the layout plot |
