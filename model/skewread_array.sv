@@ -41,12 +41,13 @@ module skewread_array #(
     real sae_delay_ns;            // E1 to SAE at 10% at the column
     real rbl_slew_mv_per_ns;      // selected bitline, read-1
     real droop_mv_per_ns;         // selected bitline, read-0
-    real ref_droop_mv_per_ns;     // reference bitline
+    real ref_droop_read0_mv_per_ns;   // reference bitline in a read-0
+    real ref_droop_read1_mv_per_ns;   // reference bitline in a read-1
     real trip_mean_mv;
     real trip_sigma_mv;
     real sense_to_out_ns;         // SAE to DOUT within 10% of its rail
 
-    localparam int PARAMETERS = 9;
+    localparam int PARAMETERS = 10;
 
     // Text up to the first #, so a comment after a value is dropped.
     function automatic string strip_comment(input string line);
@@ -86,15 +87,16 @@ module skewread_array #(
                 if ($sscanf(text, "%f%s", value, rest) != 1)
                     $fatal(1, "skewread_array: %s:%0d: %s is not a number", path, number, text);
 
-                if      (name == "supply_v")            begin supply_v            = value; seen[0] = 1'b1; end
-                else if (name == "rwl_delay_ns")        begin rwl_delay_ns        = value; seen[1] = 1'b1; end
-                else if (name == "sae_delay_ns")        begin sae_delay_ns        = value; seen[2] = 1'b1; end
-                else if (name == "rbl_slew_mv_per_ns")  begin rbl_slew_mv_per_ns  = value; seen[3] = 1'b1; end
-                else if (name == "droop_mv_per_ns")     begin droop_mv_per_ns     = value; seen[4] = 1'b1; end
-                else if (name == "ref_droop_mv_per_ns") begin ref_droop_mv_per_ns = value; seen[5] = 1'b1; end
-                else if (name == "trip_mean_mv")        begin trip_mean_mv        = value; seen[6] = 1'b1; end
-                else if (name == "trip_sigma_mv")       begin trip_sigma_mv       = value; seen[7] = 1'b1; end
-                else if (name == "sense_to_out_ns")     begin sense_to_out_ns     = value; seen[8] = 1'b1; end
+                if      (name == "supply_v"                 ) begin supply_v                  = value; seen[0] = 1'b1; end
+                else if (name == "rwl_delay_ns"             ) begin rwl_delay_ns              = value; seen[1] = 1'b1; end
+                else if (name == "sae_delay_ns"             ) begin sae_delay_ns              = value; seen[2] = 1'b1; end
+                else if (name == "rbl_slew_mv_per_ns"       ) begin rbl_slew_mv_per_ns        = value; seen[3] = 1'b1; end
+                else if (name == "droop_mv_per_ns"          ) begin droop_mv_per_ns           = value; seen[4] = 1'b1; end
+                else if (name == "ref_droop_read0_mv_per_ns") begin ref_droop_read0_mv_per_ns = value; seen[5] = 1'b1; end
+                else if (name == "ref_droop_read1_mv_per_ns") begin ref_droop_read1_mv_per_ns = value; seen[9] = 1'b1; end
+                else if (name == "trip_mean_mv"             ) begin trip_mean_mv              = value; seen[6] = 1'b1; end
+                else if (name == "trip_sigma_mv"            ) begin trip_sigma_mv             = value; seen[7] = 1'b1; end
+                else if (name == "sense_to_out_ns"          ) begin sense_to_out_ns           = value; seen[8] = 1'b1; end
                 else
                     $fatal(1, "skewread_array: %s:%0d: unknown parameter %s", path, number, name);
             end
@@ -106,7 +108,8 @@ module skewread_array #(
         if (!seen[2]) $fatal(1, "skewread_array: %s lacks sae_delay_ns", path);
         if (!seen[3]) $fatal(1, "skewread_array: %s lacks rbl_slew_mv_per_ns", path);
         if (!seen[4]) $fatal(1, "skewread_array: %s lacks droop_mv_per_ns", path);
-        if (!seen[5]) $fatal(1, "skewread_array: %s lacks ref_droop_mv_per_ns", path);
+        if (!seen[5]) $fatal(1, "skewread_array: %s lacks ref_droop_read0_mv_per_ns", path);
+        if (!seen[9]) $fatal(1, "skewread_array: %s lacks ref_droop_read1_mv_per_ns", path);
         if (!seen[6]) $fatal(1, "skewread_array: %s lacks trip_mean_mv", path);
         if (!seen[7]) $fatal(1, "skewread_array: %s lacks trip_sigma_mv", path);
         if (!seen[8]) $fatal(1, "skewread_array: %s lacks sense_to_out_ns", path);
@@ -200,7 +203,7 @@ module skewread_array #(
     // falls ahead of SAE stops the fall where it was.
     //
     //   v_selected  = supply - rate x (t - t_rwl),  rate by the stored bit
-    //   v_reference = supply - ref_droop x (t - t_rwl)
+    //   v_reference = supply - ref_droop x (t - t_rwl),  ref_droop by the stored bit
     //
     // The enabled branches on a side make its bitline look higher, so the
     // latch finds side 0 low where
@@ -274,7 +277,8 @@ module skewread_array #(
         skew_mv = branch_trip_mv(EN0A, EN0B) - branch_trip_mv(EN1A, EN1B);
 
         for (int column = 0; column < COLUMNS; column++) begin
-            rbl_reference_v[column] = bitline_v(ref_droop_mv_per_ns, elapsed_ns);
+            rbl_reference_v[column] = bitline_v(word[column] ? ref_droop_read1_mv_per_ns
+                                                             : ref_droop_read0_mv_per_ns, elapsed_ns);
             rbl_selected_v[column]  = bitline_v(word[column] ? rbl_slew_mv_per_ns : droop_mv_per_ns,
                                                 elapsed_ns);
             rbl0_v    = RA_Q[6] ? rbl_reference_v[column] : rbl_selected_v[column];

@@ -24,7 +24,8 @@ PARAMS = {
     "sae_delay_ns": 0.45,
     "rbl_slew_mv_per_ns": 1500.0,
     "droop_mv_per_ns": 10.0,
-    "ref_droop_mv_per_ns": 4.0,
+    "ref_droop_read0_mv_per_ns": 2.0,
+    "ref_droop_read1_mv_per_ns": 4.0,
     "trip_mean_mv": 281.0,
     "trip_sigma_mv": 7.3,
     "sense_to_out_ns": 1.2,
@@ -215,7 +216,8 @@ def test_column_figures():
     figures = model_check.column_figures(column_wave(), VDD)
     assert figures["rbl_slew_mv_per_ns"] == pytest.approx(600, rel=0.01)
     assert figures["droop_mv_per_ns"] == pytest.approx(20, rel=0.01)
-    assert figures["ref_droop_mv_per_ns"] == pytest.approx(6, rel=0.01)
+    assert figures["ref_droop_read0_mv_per_ns"] == pytest.approx(4, rel=0.01)
+    assert figures["ref_droop_read1_mv_per_ns"] == pytest.approx(6, rel=0.01)
     # the last DOUT edge reaches 10% of its rail 90 ps after it starts
     assert figures["sense_to_out_ns"] == pytest.approx(2.0 + 0.9 * EDGE, abs=0.005)
 
@@ -226,7 +228,8 @@ def test_column_figures_take_the_worst_in_either_order():
                     delays=(2.0, 1.7, 1.8, 1.9)), VDD)
     assert figures["rbl_slew_mv_per_ns"] == pytest.approx(600, rel=0.01)
     assert figures["droop_mv_per_ns"] == pytest.approx(20, rel=0.01)
-    assert figures["ref_droop_mv_per_ns"] == pytest.approx(6, rel=0.01)
+    assert figures["ref_droop_read0_mv_per_ns"] == pytest.approx(6, rel=0.01)
+    assert figures["ref_droop_read1_mv_per_ns"] == pytest.approx(4, rel=0.01)
     assert figures["sense_to_out_ns"] == pytest.approx(2.0 + 0.9 * EDGE, abs=0.005)
 
 
@@ -412,3 +415,59 @@ def test_command_fails_without_its_environment_or_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert model_check.main() == 1
+
+
+STEERING_TB = r"""
+`timescale 1ns / 1ps
+module steering_tb;
+    logic CLK = 0, PCH_B = 0, RWL_EN = 0, SAE_EN = 0, SEL0 = 1;
+    logic EN0A = 0, EN0B = 0, EN1A = 0, EN1B = 0, WEN = 0, WWL_EN = 0;
+    logic [6:0] RA_Q = 0, WA_Q = 0;
+    logic [15:0] DIN_Q = 0;
+    wire [15:0] DOUT;
+    skewread_array array (.*);
+    always #1.25 CLK = !CLK;
+    task automatic read(input logic sel0, input logic [3:0] branches, input string label);
+        @(posedge CLK);
+        {SEL0, EN0A, EN0B, EN1A, EN1B} = {sel0, branches};
+        PCH_B = 1; RWL_EN = 1; SAE_EN = 1; RA_Q = 5;
+        @(posedge CLK);
+        RWL_EN = 0; SAE_EN = 0;
+        @(posedge CLK);
+        PCH_B = 0;
+        #3;
+        $display("%s = %h", label, DOUT);
+    endtask
+    initial begin
+        @(posedge CLK);
+        WA_Q = 5; DIN_Q = 16'h00ff; WEN = 1;
+        @(posedge CLK) WWL_EN = 1;
+        @(posedge CLK) begin WWL_EN = 0; WEN = 0; end
+        read(1, 4'b0100, "s2");
+        read(1, 4'b0000, "symmetric");
+        read(1, 4'b0001, "wrong_side");
+        read(0, 4'b0100, "wrong_polarity");
+        read(1, 4'b1100, "s3");
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_steering_sets_the_trip_and_the_output_polarity(tmp_path):
+    # sigma 0, so every column trips at the scaled mean
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(f"{name} {value}" for name, value in dict(PARAMS, trip_sigma_mv=0.0).items()) + "\n")
+    bench = tmp_path / "steering_tb.sv"
+    bench.write_text(STEERING_TB)
+    vvp = tmp_path / "steering.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(bench), os.path.join(ROOT, "model/skewread_array.sv")],
+                   check=True)
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "s2 = 00ff" in run.stdout
+    assert "s3 = 00ff" in run.stdout
+    # read-0s droop 8 mV/ns more than the reference, so an unskewed latch reads them as 1
+    assert "symmetric = ffff" in run.stdout
+    assert "wrong_side = ffff" in run.stdout
+    assert "wrong_polarity = ff00" in run.stdout

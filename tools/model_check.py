@@ -42,7 +42,8 @@ PARAMETERS = (
     "sae_delay_ns",
     "rbl_slew_mv_per_ns",
     "droop_mv_per_ns",
-    "ref_droop_mv_per_ns",
+    "ref_droop_read0_mv_per_ns",
+    "ref_droop_read1_mv_per_ns",
     "trip_mean_mv",
     "trip_sigma_mv",
     "sense_to_out_ns",
@@ -146,11 +147,12 @@ def column_figures(wave, vdd):
     It starts from the bitline's own level at RWL, since the release of
     precharge lifts both lines alike by some millivolts. The slowest read-1
     slew, the fastest droops and the slowest DOUT are kept. The reference's
-    droop is taken over every read, so it holds the pull that a falling
-    selected line puts on it in a read-1.
+    droop is kept apart for read-0s and read-1s, because in a read-1 it holds
+    the pull that the falling selected line puts on it.
     """
     time = wave["time"]
-    slews, droops, references, delays = [], [], [], []
+    slews, droops, delays = [], [], []
+    references = {0: [], 1: []}
     previous = None
     for start, row, sector, bit in COLUMN_READS:
         end = start + ACCESS_CLOCKS * CLOCK_NS
@@ -161,7 +163,7 @@ def column_figures(wave, vdd):
         fall = np.interp(rise, time, selected) - np.interp(sae, time, selected)
         (slews if bit else droops).append(1000 * fall / window)
         fall = np.interp(rise, time, reference) - np.interp(sae, time, reference)
-        references.append(1000 * fall / window)
+        references[bit].append(1000 * fall / window)
 
         level = np.interp(end - 0.2, time, wave["dout"])
         if not (level >= (1 - VALID_SHARE) * vdd if bit else level <= VALID_SHARE * vdd):
@@ -176,7 +178,8 @@ def column_figures(wave, vdd):
     figures = {
         "rbl_slew_mv_per_ns": min(slews),
         "droop_mv_per_ns": max(droops),
-        "ref_droop_mv_per_ns": max(references),
+        "ref_droop_read0_mv_per_ns": max(references[0]),
+        "ref_droop_read1_mv_per_ns": max(references[1]),
         "sense_to_out_ns": max(delays),
     }
     return figures
