@@ -183,7 +183,7 @@ Clock to valid output (at most 5 ns at every corner) is set by the latch's drawn
      - not reached
      - The trip rose to 312 and 338 mV at tt, and at ss_cold the decision did not settle within the trip bench's read. Not kept.
    * - Latch layout compacted to 65 x 37 um, core beside the array, mirrored channel between shields
-     - 5.19 ns (.ci/run rehearsal, 2026-12-22)
+     - 5.19 ns with steps of up to 0.5 ns, 5.06 ns with the 50 ps step (.ci/run rehearsals, 2026-12-22)
      - SAE to DOUT at tt 1.04 ns against 1.22 ns before and 0.64 ns on the schematic. The trip of the two sectors agrees within 3 mV.
 
 A stronger predecoder (NAND3 and line driver twice as wide) was also tried. It moved the wordline only 63 ps earlier at ss_cold and was not kept. Meeting 5 ns needs an output latch drawn as compact gates next to the cross-coupled pair, or fewer stages from the decision to DOUT.

@@ -232,18 +232,17 @@ def access_table(values):
     for corner in CORNERS:
         access = figure(values, "access", corner)
         error = values.get("model_access", {}).get(corner)
-        rows.append([corner, f"{access:.2f}", "not measured" if error is None else f"{error:.1f}"])
+        rows.append([corner, f"{access:.2f}", "not measured" if error is None else f"{error:.2f}"])
     return grid(["Corner", "Clock to valid output (ns)", "Model access error (%)"], rows)
 
 
 def model_table(values):
     rows = []
     for corner in CORNERS:
-        cells = [corner]
-        for row, form in (("model_access", "{:.1f}"), ("model_march", "{:.0f}")):
-            value = values.get(row, {}).get(corner)
-            cells.append("not measured" if value is None else form.format(value))
-        rows.append(cells)
+        access = values.get("model_access", {}).get(corner)
+        march = values.get("model_march", {}).get(corner, values.get("model_march_fs_hot", {}).get(corner))
+        rows.append([corner, "not measured" if access is None else f"{access:.2f}",
+                     "not measured" if march is None else f"{march:.0f}"])
     return grid(["Corner", "Access error against the transistors (%)", "Failed reads of the march"], rows)
 
 

@@ -39,7 +39,7 @@ The macro's pins are listed below. An access starts at the rising CLK edge (E0) 
 
 The controller registers the request at E0 and raises RWL_EN with the address. Two kit delay cells hold RWL_EN back in the row path, so the sector enable stays the last input to reach the row gates. SAE is the CLK high phase after E0 (E1), cut out by a kit clock gate whose enable settles half a period ahead, and an AND-OR cell holds it until precharge starts at the next rising edge. The read window therefore runs from the wordline to SAE and does not depend on the CLK high time, which may lie between 45% and 55% of the period. The benches run at 55%. A write and a read of different rows in one access are independent. A read of the row being written in the same access returns undefined data.
 
-The table gives the events of a read at 100 MHz at ss_cold with the extracted slice (pattern and read benches, 2026-12-22).
+The table gives the events of a read at 100 MHz at ss_cold with the extracted slice, from the read and pattern benches of an earlier rehearsal (2026-12-22), which still carried the Liberty controller delay of 1.53 ns and steps of up to 0.5 ns in the pattern bench.
 
 | Time from E0 | Event |
 |--------------|-------|
@@ -47,39 +47,44 @@ The table gives the events of a read at 100 MHz at ss_cold with the extracted sl
 | 1.63 ns      | Controller outputs move (clock tree and clock-to-Q of the flip-flops, 1.53 ns) |
 | 2.6 to 2.9 ns | Read wordline up |
 | 3.13 ns      | SAE at the columns (10% of its swing) |
-| 4.75 ns      | DOUT valid in the read bench (5.19 ns at worst over the pattern) |
+| 4.75 ns      | DOUT valid in the read bench (5.19 ns at worst over the pattern then, 5.06 ns now with the routed delay and a 50 ps step) |
 | 6.5 ns       | Precharge starts (E2 and the controller delay) and SAE falls |
 | 10 ns        | Next E0 |
 
 ## 3. Results
 
-The figures below come from the `.ci/run` rehearsal of this revision on a clean clone (2026-12-22), which runs every bench through `signoff run` at the corners of its rows. Every bench that holds the column slice simulates its capacitance-only extraction (build/extracted/slice.spice, from layout/slice.tcl). The decoders, write driver, the other bitcells and read ports, the controller's kit buffers and clock gate, and the column loads stay schematic with estimated wire, so the netlist column says "extracted slice" where the slice is drawn. Rows not met are listed in signoff/pending.
+The figures below come from the `.ci/run` rehearsal on a clean clone (2026-12-22), which runs every bench through `signoff run` at the corners of its rows. Every bench that holds the column slice simulates its capacitance-only extraction (build/extracted/slice.spice, from layout/slice.tcl). The decoders, write driver, the other bitcells and read ports, the controller's kit buffers and clock gate, and the column loads stay schematic with estimated wire, so the netlist column says "extracted slice" where the slice is drawn. The co-simulated controller carries the routed clock-to-output delays of its flow. Rows not met are listed in signoff/pending. The datasheet (doc/datasheet.rst) gives every row.
 
 | Figure | Specification | Result | Run | Netlist |
 |--------|---------------|--------|-----|---------|
 | Failed reads, checkerboard and inverse with same-access write and read (66 checks) | 0 at every corner | 0 at tt, ss_cold, ff_hot, fs_hot and sf_hot | pattern, five corners | extracted slice |
-| Clock to valid output | at most 5 ns at every corner | 5.19 ns at ss_cold, missed by 0.19 ns (tt 4.29, fs_hot 4.81, sf_hot 4.71, ff_hot 3.93); with the schematic slice 4.53 ns at ss_cold | pattern, five corners | extracted slice |
-| Clock to valid output at the slowest crossing | at most 5 ns | 5.25 ns at ss, 1.62 V, 105 C, missed by 0.25 ns | make crossings, pattern at ss_hot | extracted slice |
-| Trip sigma at S2 | at most 12 mV at tt (stretch 8 mV) | 7.31 mV with sector 0 selected, 7.42 mV with sector 1 | trip, 50 samples at tt | extracted slice |
-| Read-0 margin, worst | at least 40 mV at every corner | 164.5 mV at ss_cold with sector 0 selected | trip (50 samples) and read, five corners | extracted slice |
-| Read-1 margin, worst | at least 40 mV at every corner | 140.4 mV at fs_hot with sector 1 selected | trip (50 samples) and read, five corners | extracted slice |
+| Clock to valid output | at most 5 ns at every corner | 5.06 ns at ss_cold, missed by 0.06 ns (tt 4.26, fs_hot 4.70, sf_hot 4.64, ff_hot 3.92); with the schematic slice 4.53 ns at ss_cold | pattern, five corners, 50 ps step | extracted slice |
+| Clock to valid output at the slowest crossing | at most 5 ns | 5.25 ns at ss, 1.62 V, 105 C, missed, with the earlier 0.5 ns step (not rerun) | make crossings, pattern at ss_hot | extracted slice |
+| Trip sigma at S2 | at most 12 mV at tt (stretch 8 mV) | 7.26 mV with sector 0 selected (95% interval 6.06 to 9.04 mV), 7.63 mV with sector 1 (6.37 to 9.51 mV); the stretch row is met on this draw of samples, not shown to be met | trip, 50 samples at tt | extracted slice |
+| Read-0 margin, worst | at least 40 mV at every corner | 163.7 mV at ss_cold with sector 0 selected | trip (50 samples) and read, five corners | extracted slice |
+| Read-1 margin, worst | at least 40 mV at every corner | 154.2 mV at fs_hot with sector 1 selected | trip (50 samples) and read, five corners | extracted slice |
 | Read bitline capacitance, larger sector | under 60 fF | 74.3 fF at ss_cold, missed (tt 69.2 fF); the drawn slice holds 34.4 fF of it where the first cut's estimate booked 12.8 fF | rblcap, five corners | extracted slice |
-| Macro supply current, read and write every access at 100 MHz | at most 3 mA at tt | 1.74 mA (column 0.093 mA x 16, row path 0.245 mA), without the controller's own flip-flops and clock tree | power at tt | extracted slice |
-| Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 3.01 ns | pattern200 at tt | extracted slice |
+| Macro supply current, read and write every access at 100 MHz | at most 3 mA at tt | 2.78 mA: 1.74 mA for 16 columns and the row path, and 1.05 mA for the controller's own flip-flops and clock tree | power at tt, and the flow's power report at 400 MHz | extracted slice; routed controller |
+| Model access against the transistors | within 15% at every corner | 0.04 to 0.19%, and 0 failed reads in the model's march at every corner | model, five corners | model; extracted slice |
+| Logic bench of the controller around the model | 0 failures | 0, at 45% and 55% CLK high time | logic | RTL and model |
+| Reset test | 0 unknown outputs | 0 over 32 releases of RST_N (16 offsets a period at each high time, both edges included); DOUT is counted from the first read, since the latch has no reset | logic | RTL and model |
+| Controller flow, setup and hold | no negative slack at slow and fast corners, 5% derate | setup +17 ps (ss_n40C_1v60), hold +66 ps (ff_100C_1v95), at both high times | flow | routed controller |
+| Controller flow, routing | no violations | 0 | flow | routed controller |
+| Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 3.00 ns | pattern200 at tt | extracted slice |
 
 The margins are built as the specification defines them, from the trip mean and sigma of 50 fixed-seed samples at S2 and the read bench's worst droop and smallest differential at the same corner, both taken as reference minus selected bitline at SAE (10% of its swing at the column). The table below gives them at each corner, from the same run, on the extracted slice.
 
 | Corner | Trip mean, sector 0 / 1 (mV) | Trip sigma, sector 0 / 1 (mV) | Droop (mV) | Differential (mV) | Read-0 margin (mV) | Read-1 margin (mV) |
 |--------|-------------|------------|------|--------|-------|--------|
-| tt      | 281.1 / 285.0 | 7.31 / 7.42 | 11.6 | 1559 | 236.6 | 1241 |
-| ss_cold | 202.3 / 205.0 | 7.24 / 7.57 | 5.3  | 391  | 164.5 | 152.1 |
-| ff_hot  | 366.3 / 370.8 | 7.84 / 7.98 | 10.7 | 1857 | 320.2 | 1450 |
-| fs_hot  | 241.3 / 244.6 | 7.18 / 7.51 | 6.1  | 419  | 202.9 | 140.4 |
-| sf_hot  | 260.8 / 264.2 | 7.13 / 7.26 | 7.3  | 692  | 221.4 | 395.5 |
+| tt      | 281.1 / 284.8 | 7.26 / 7.63 | 11.6 | 1559 | 236.8 | 1240.2 |
+| ss_cold | 202.1 / 205.1 | 7.33 / 7.40 | 5.4  | 408  | 163.7 | 169.3 |
+| ff_hot  | 366.4 / 370.7 | 7.81 / 7.82 | 10.7 | 1856 | 320.5 | 1450.1 |
+| fs_hot  | 241.4 / 244.6 | 7.28 / 7.56 | 6.1  | 433  | 202.5 | 154.2 |
+| sf_hot  | 260.5 / 264.0 | 7.13 / 7.20 | 7.4  | 716  | 221.0 | 419.2 |
 
-Each margin is the worse of the two sectors. The trip mean at tt is 281 mV on the extracted slice, against 206.5 mV in the first cut's schematic run, because the latch's drawn wiring slows its decision. The two sectors agree within 5 mV.
+Each margin is the worse of the two sectors. A sigma from 50 samples is known only to within about -16% to +25% (95%, chi-square with 49 degrees of freedom), so every margin rests on this draw of samples as well. The two sectors' trips agree within 5 mV.
 
-The supply-current figure leaves out the controller's own flip-flops and clock tree, because the co-simulated controller draws no current. The flow's power report is to add it.
+The controller goes through the kit's stock OpenROAD flow and is timed after routing at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each at 45% and 55% CLK high time with a 5% derate. Its routed clock-to-output delays, 1.51 ns at ss_n40C_1v60, 1.46 ns at ss_100C_1v60, 0.77 ns at tt and 0.54 ns at ff_100C_1v95, are the d_cosim delays of every transistor bench. The user's inputs must be valid 1.0 ns after the CLK edge at the pin (1.5 ns of setup at 400 MHz) and held 0.1 ns past it.
 
 The crossings of supply, temperature and passives that the sign-off corners leave out were run once by `make crossings` on the extracted slice (runs/crossings, 2026-12-22). The table gives each crossing's nominal trip of both sectors and the read bench's worst droop and smallest differential, and access where the pattern ran.
 
