@@ -73,12 +73,12 @@ The plan was read before any design work by reviewers who had no part in it, wor
      - An asynchronous release of RST_N inside the flip-flops' recovery and removal window started the phase counter a period late, and a write landed in the wrong phase.
      - moderate
      - A two-stage release synchroniser, accesses started on demand at the edge that samples RE or WE, and a READY output.
-     - the logic bench, releasing reset at each CLK offset (not yet built; listed as pending).
+     - the logic bench, whose reset test releases RST_N at 16 offsets of a CLK period, both edges included, at 45% and 55% high time.
    * - 12
      - SKEW = 00 left the latch symmetric, so about half of the read-0s failed at tt.
      - moderate
      - SKEW = 00 is decoded as S2, and the datasheet says so.
-     - the logic bench checks the decode (not yet built; listed as pending).
+     - the logic bench checks the decode of every SKEW code in both sectors, and the model reads wrong data with an unskewed latch (planted fault tests/faults/rdctl_skew00_symmetric.patch).
    * - 13
      - The access budget took 0.6 ns for the controller's outputs, below the 0.70 to 0.81 ns clock-to-Q of sky130_fd_sc_hd__dfxtp_1 alone at the slow corner.
      - moderate
@@ -109,8 +109,8 @@ A second reading of the plan and the specification, without simulation, raised f
    * - 15
      - The access budget takes the 0.8 ns clock-to-Q of a bare flip-flop for every controller output, while the routed controller adds a clock tree and a slower flip-flop with asynchronous reset, about 0.35 ns more at the slow corner, and RWL_EN has a gate that SAE has not.
      - moderate
-     - The flow is to bound the delay from the CLK pin to each control output, and the output bridges are then to carry the routed slow-corner delay of each output, clock tree included, for the access and margin runs.
-     - flow (not built yet; listed as pending).
+     - The flow bounds the delay from the CLK pin to each control output at 1.6 ns, and the output bridges carry the routed worst delay of each corner, clock tree included (1.51 ns at 1.62 V, 0.77 ns at tt, 0.54 ns at 1.98 V), for the access and margin runs.
+     - flow; pattern access_ns at every corner.
    * - 16
      - The trip and both margins were taken for sector 0 alone. An offset in the latch, such as unequal wiring on its two sides, raises one sector's trip and lowers the other's, so a failing sector can hide.
      - moderate
@@ -119,8 +119,8 @@ A second reading of the plan and the specification, without simulation, raised f
    * - 17
      - RWL_EN rises on the falling CLK edge and SAE on the next rising edge, so the CLK low time sets the bitline window. With a 55% high time the window shrinks from 1.05 to 0.925 ns, and a benches' 50% clock hides the loss.
      - moderate
-     - The datasheet gives the CLK high time as 45% to 55% of the period. The pattern, read and power benches run at the longest high time, 55%. The flow is to constrain the half-period paths at both limits.
-     - pattern, read and power; flow (not built yet; listed as pending).
+     - The datasheet gives the CLK high time as 45% to 55% of the period. The pattern, read and power benches run at the longest high time, 55%. The flow times the controller at both limits.
+     - pattern, read and power; flow and logic at 45% and 55%.
 
 3. Review of the first cut
 --------------------------
@@ -139,17 +139,17 @@ The landed first cut was read as a design review: its netlists, benches and conf
    * - 18
      - Every controller output took 0.8 ns at every corner, with no clock tree. The kit Liberty gives 1.53 ns from the CLK pin to a dfrtp_1 output through two clock-tree buffers at ss_n40C_1v60, so access at ss_cold went from 4.68 ns to about 5.4 ns. At tt the 0.8 ns bridge was near the real 0.77 ns.
      - serious
-     - The controller's d_cosim delay is the Liberty figure of its corner (1.53 ns at 1.62 V, 0.77 ns at tt, 0.53 ns at 1.98 V), until the flow gives the routed delays. The cycle was changed to absorb it (section 4).
+     - The controller's d_cosim delay was the Liberty figure of its corner (1.53 ns at 1.62 V, 0.77 ns at tt, 0.53 ns at 1.98 V), and is now the flow's routed figure (1.51, 0.77 and 0.54 ns). The cycle was changed to absorb it (section 4).
      - pattern access_ns at every corner.
    * - 19
      - The supply-current figure left out the controller's own flip-flops and clock tree, because the co-simulated controller draws no current.
      - moderate
-     - The README says so beside the figure. The flow's power report is to add the controller's current through a project goal.
-     - flow (not built yet; listed as pending).
+     - The flow's power report at 400 MHz gives the controller's own current (1.05 mA at tt), and the goal supply_current_total adds it to the macro's (2.78 mA against 3 mA).
+     - flow and the supply_current_total goal.
    * - 20
      - A whole-macro run holds about 2.8 to 3.6 GB. Eight at once on this 23 GB machine got one killed for memory, which reads as not measured.
      - moderate
-     - make test and make crossings give signoff a -j bounded by the free memory at 3.6 GB a run as well as by the cores.
+     - make test and make crossings give signoff a -j bounded by the free memory at 3.2 GB a run as well as by the cores. The first bound, 3.6 GB, held -j at 6; the peaks measured later with GNU time (pattern, power, decode and the model's macro run, 2.63 to 2.88 GB) allow 7.
      - the CI run and make crossings.
 
 4. Review of the cycle change
@@ -170,12 +170,12 @@ The change of section 3's fix (SAE from a clock gate, RWL_EN delayed behind the 
      - With SAE lasting only E1's CLK high time, a 45% high time gives a 1.08 ns pulse at ss_cold, against about 1.1 ns from SAE to DOUT, so the latch could release before the output latch is set.
      - serious
      - An AND-OR cell (a21o_4) is set by the gated clock and holds SAE until PCH_B falls, as in the first cut. It also drives the SAE line in place of buf_8.
-     - pattern at every corner (55% high time); the logic bench and the flow at 45% (not built yet; listed as pending).
+     - pattern at every corner (55% high time); the logic bench and the flow at 45% and 55%.
    * - 22
      - The real-number model and the logic bench would keep the first cut's SAE, from a flip-flop at E1, and miss the clock gate.
      - moderate
-     - The model is to gate its SAE from the clock with the delay of a block run, and the logic bench is to check SAE_EN and RWL_EN.
-     - model and logic (not built yet; listed as pending).
+     - The model gates its SAE from the clock with the delay of a block run, and the logic bench checks SAE_EN and RWL_EN and the gated SAE at both high times.
+     - model and logic.
    * - 23
      - The 200 MHz bitline window does not scale with the clock, so it is the 100 MHz window less 1.25 ns, about 0.15 ns at tt rather than the 0.5 ns the plan gave.
      - minor

@@ -293,8 +293,8 @@ def controller_table(flow):
 def run_line(run, verdict):
     stamp = datetime.date.fromtimestamp(os.path.getmtime(os.path.join(run, "report.json"))).isoformat()
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
+        commit = subprocess.run(["git", "-C", os.path.abspath(run), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "an uncommitted tree"
     return f"``signoff run signoff/oshskewread.toml`` of {stamp} on commit {commit}, verdict SIGNOFF {verdict}"
