@@ -109,7 +109,7 @@ Each entry below is a failure met while building the first cut, with its cause a
      - The pattern, pattern200 and model macro runs hold the step to 50 ps, which costs about a quarter more time a run.
    * - CI took 35.5 minutes on 8 cores against 30 (rehearsal of 2026-12-22). The five pattern runs take 16 to 17 minutes each, and pattern200 (10 minutes) starts last, after every trip, read, power, model, logic and flow run, because runs start in the order of the specification's rows.
      - -j was bounded at 6 by a 3.6 GB a run memory bound, above the 2.88 GB that a whole-macro run peaks at. Larger steps with a tighter truncation tolerance were no quicker: at ss_cold, 0.5 ns with xtrtol 1, 0.2 ns with 2 and 100 ps with 3 ran 56%, 26% and 16% longer than 50 ps with 7, and the 50 ps step reads access within 16 ps of a 20 ps run (5.063 against 5.047 ns; direct ngspice runs of the CI deck).
-     - The memory bound is 3.2 GB a run, so -j is 7. A replay of the rehearsal's run times at 7 slots gives about 30 minutes for the specification rows alone, so CI stays above 30 minutes.
+     - The memory bound is 3.2 GB a run, so -j is 7. The next rehearsal at -j 7 took 34.0 minutes (specification rows 1862 s, faults 160 s), so CI stays above 30 minutes.
 
 2. Departures from the plan
 ---------------------------

@@ -163,3 +163,16 @@ def test_bench_figures_from_one_run_folder(tmp_path):
         datasheet.bench_figures(tmp_path, "flow")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.bench_figures(tmp_path, "logic")
+
+
+def test_where_of_benches_with_no_corner():
+    table = [{"Row": "bench", "Limit": "at most 0", "Worst": "0", "Unit": "failures", "Where": "tt", "Status": "met"},
+             {"Row": "slack", "Limit": "at least 0", "Worst": "0.02", "Unit": "ns", "Where": "tt", "Status": "met"},
+             {"Row": "access", "Limit": "at most 5", "Worst": "5.06", "Unit": "ns", "Where": "ss_cold", "Status": "missed"}]
+    text = datasheet.characteristics(table, {"bench": "logic.failures", "slack": "flow.setup_slack_ns", "access": "pattern.access_ns"})
+    lines = [line for line in text.split("\n") if line.startswith("| ") and "Row" not in line]
+    assert "no corner, run once" in lines[0] and "| tt " not in lines[0]
+    assert "flow's slow and fast corners" in lines[1] and "routed controller" in lines[1]
+    assert "ss_cold" in lines[2]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.characteristics(table, {"bench": "logic.failures"})

@@ -23,6 +23,10 @@ SLICE = "schematic, extracted slice"
 NETLIST = {"pattern": SLICE, "pattern200": SLICE, "trip": SLICE, "read": SLICE, "power": SLICE,
            "rblcap": SLICE, "model": "model and " + SLICE, "decode": "schematic",
            "logic": "RTL and model", "flow": "routed controller"}
+# Figures of benches that simulate no sign-off corner: the run files them under tt.
+WHERE = {"logic.failures": "no corner, run once", "logic.unknown_outputs": "no corner, run once",
+         "flow.setup_slack_ns": "flow's slow and fast corners", "flow.hold_slack_ns": "flow's slow and fast corners",
+         "flow.route_violations": "routed once", "flow.ctl_current_ma": "flow's typical corner"}
 MARKER = re.compile(r"^@([a-z_]+)@$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -168,7 +172,7 @@ def grid(header, rows):
 
 
 def benches_by_about(configs):
-    """{about: bench} of every [[spec]] row in the configuration files."""
+    """{about: BENCH.FIGURE} of every [[spec]] row in the configuration files."""
     out = {}
     for path in configs:
         try:
@@ -177,7 +181,7 @@ def benches_by_about(configs):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise DatasheetError(f"cannot read {path}: {error}") from None
         for row in config.get("spec", []):
-            out[row.get("about", row["name"])] = row["figure"].split(".")[0]
+            out[row.get("about", row["name"])] = row["figure"]
     return out
 
 
@@ -187,8 +191,9 @@ def characteristics(table, benches):
         if row["Row"] not in benches:
             raise DatasheetError(f"no configured row is about {row['Row']!r}")
         status = row["Status"].replace(" on the schematic", "")
-        rows.append([row["Row"], row["Limit"], row["Worst"], row["Unit"], row["Where"], status,
-                     NETLIST.get(benches[row["Row"]], "schematic")])
+        figure = benches[row["Row"]]
+        rows.append([row["Row"], row["Limit"], row["Worst"], row["Unit"], WHERE.get(figure, row["Where"]), status,
+                     NETLIST.get(figure.split(".")[0], "schematic")])
     return grid(["Row", "Limit", "Worst", "Unit", "Where", "Status", "Netlist"], rows)
 
 

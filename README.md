@@ -122,7 +122,7 @@ The tests, which build everything, run the project's own tests and then `signoff
 
 `make crossings` runs trip, read and pattern once, outside CI, at the crossings of supply, temperature and passives that the sign-off corners leave out (runs/crossings.toml), and records each result with its command under runs/crossings/.
 
-`make test` and `make crossings` give signoff a -j bounded by the free memory at 3.2 GB a run as well as by the cores, because a whole-macro run peaks at 2.88 GB. On this 8-core, 23 GB machine that is 7 runs at once. The `.ci/run` rehearsal of 2026-12-22, still at 6 runs at once, took 35.5 minutes, over the 30 that CI should take; pattern is the slowest bench (16 to 17 minutes a corner) and pattern200 is started last (design notes, section 1).
+`make test` and `make crossings` give signoff a -j bounded by the free memory at 3.2 GB a run as well as by the cores, because a whole-macro run peaks at 2.88 GB. On this 8-core, 23 GB machine that is 7 runs at once. The `.ci/run` rehearsals of 2026-12-22 took 35.5 minutes at 6 runs at once and 34.0 minutes at 7, over the 30 that CI should take; pattern is the slowest bench (16 to 17 minutes a corner) and pattern200 is started last (design notes, section 1).
 
 ## 5. Tools
 
