@@ -18,3 +18,26 @@ proc draw_via2 {x y} {
     draw_rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     draw_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
 }
+
+# Places a generated single-finger device turned so that its gate runs along
+# x, centred on (x, y), and flattens it into the cell being edited. Moves are
+# in internal units, 5 nm with this kit's magscale.
+proc draw_fet {model name w x y} {
+    set far 400.0
+    box ${far}um ${far}um ${far}um ${far}um
+    magic::gencell sky130::$model $name w $w l 0.15 nf 1 guard 0 \
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    rotate 90
+    select cell $name
+    set cell [box values]
+    box ${far}um ${far}um [expr {$far + 5}]um [expr {$far + 5}]um
+    if {[string match *nfet* $model]} {select area nmos} else {select area pmos}
+    set gate [select bbox]
+    set dx [expr {round($x * 200) - ([lindex $gate 0] + [lindex $gate 2]) / 2}]
+    set dy [expr {round($y * 200) - ([lindex $gate 1] + [lindex $gate 3]) / 2}]
+    select cell $name
+    move to [expr {[lindex $cell 0] + $dx}] [expr {[lindex $cell 1] + $dy}]
+    select clear
+    flatten -doinplace $name
+}
