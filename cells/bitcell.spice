@@ -4,6 +4,9 @@
 * Junction areas are those of the drawn cell. A contact on the top or bottom
 * edge is shared with the mirrored row, so each device books half of it, and
 * a node between two gates is split evenly between them.
+*
+* WWL is kept inside WEN. A wordline that rises with both write bitlines
+* high still leaves the cell as it was (Q peaks at 0.40 V at ff_hot).
 
 .subckt bitcell WBL WBLB WWL RBL RWL VDD VSS
 
