@@ -108,11 +108,11 @@ proc bitcell_via1 {x y} {
 # =============================================================================
 # bitcell
 # =============================================================================
-# Gates run along x on two tracks. The left inverter (PD0, PU0, gate QB) and
-# PG1 and RA sit on the lower track, the right inverter (PD1, PU1, gate Q),
-# PG0 and RB on the upper one. Q reaches its gate above PU0 and QB below
-# PU1, so the two cross on li without meeting. Every contact on the top and
-# bottom edges is shared with the mirrored row.
+# Gates run along x. The left inverter (PD0, PU0, gate QB), PG1 and RA sit
+# on the lower track, and the right inverter (PD1, PU1, gate Q), PG0 and RB
+# above. Q reaches its gate above PU0 and QB below PU1, so the two cross on
+# li without meeting. Every contact on the top and bottom edges is shared
+# with the mirrored row.
 
 proc bitcell_devices {} {
     namespace upvar bitcell x0 x0 x1 x1 x2 x2 p0 p0 p1 p1 nwidth nw pwidth pw \
