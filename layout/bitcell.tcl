@@ -273,6 +273,15 @@ proc bitcell_cell {} {
         box [expr {$W / 2 - 0.1}]um [expr {$y - $m1w / 2}]um [expr {$W / 2 + 0.1}]um [expr {$y + $m1w / 2}]um
         label $net c metal1
     }
+
+    # storage nodes
+    # Not ports: a flattened extraction names them by their instance path,
+    # which the maximum-capacitance netlist needs to match the schematic's.
+    foreach {net x y0 y1} [list Q $xp0 $ql $yq QB $xp1 $yqb $qh] {
+        set y [expr {($y0 + $y1) / 2}]
+        box [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
+        label $net c locali
+    }
 }
 
 # Snap and units are the caller's, so both are put back afterwards.
