@@ -20,7 +20,7 @@ endif
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,fs_cold,sf_cold,ss_cold_lowrc,ff_hot_highrc
 RUNS    := runs
 
-.PHONY: all rtl layout lvs pex layout-plot stimulus pattern pattern200 trip skew-sweep crossings read power rblcap decode model-check logic flow datasheet unit test clean
+.PHONY: all rtl layout lvs pex maxcap-netlists layout-plot stimulus pattern pattern200 trip skew-sweep crossings read power rblcap decode model-check logic flow datasheet unit test clean
 
 all: rtl layout
 
@@ -34,27 +34,51 @@ build/rdctl.vvp: rtl/rdctl_cosim.sv rtl/rdctl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/rdctl_cosim.sv rtl/rdctl.sv
 
-# The drawn slice, from the kit's device generators
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# The drawn column and the blocks it is placed from, by one script from the
+# kit's device generators. Each cell is written to its own GDS.
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := bitcell asa rblpre wdrv slice column columns3
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACT := build/extracted/column.spice build/extracted/slice.spice build/extracted/columns3.spice
 
-layout: build/layout/slice.gds
+layout: $(LAYOUTS)
 
-build/layout/slice.gds: layout/slice.tcl layout/asa.tcl layout/bits.tcl layout/rblpre.tcl layout/draw.tcl
+$(LAYOUTS) &: layout/column.tcl layout/bitcell.tcl layout/asa.tcl layout/rblpre.tcl layout/wdrv.tcl layout/draw.tcl
 	mkdir -p build/layout
-	rm -f $@
-	$(MAGIC) layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -n 20 build/layout/slice.log; exit 1; }
-	! grep -q '^Error' build/layout/slice.log || { grep '^Error' build/layout/slice.log; rm -f $@; exit 1; }
-	test -s $@
+	rm -f $(LAYOUTS)
+	$(MAGIC) layout/column.tcl > build/layout/column.log 2>&1 || { tail -n 20 build/layout/column.log; exit 1; }
+	! grep -q '^Error' build/layout/column.log || { grep '^Error' build/layout/column.log; rm -f $(LAYOUTS); exit 1; }
+	for gds in $(LAYOUTS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
 
 lvs: layout
-	$(SIGNOFF) run signoff/slice.toml --only lvs
+	$(SIGNOFF) run signoff/column.toml --only lvs
 
-pex: layout
-	$(SIGNOFF) extract signoff/slice.toml slice
+# The extracted netlists that the benches simulate, and the loads cut from them
+pex: build/extracted/loads.spice
+
+$(EXTRACT) &: $(LAYOUTS) cells/column.spice cells/columns3.spice cells/slice.spice cells/asa.spice \
+              cells/rblpre.spice cells/wdrv.spice cells/bitcell.spice cells/rdport.spice
+	$(SIGNOFF) extract signoff/column.toml slice column columns3
+
+build/extracted/loads.spice: $(EXTRACT) tools/loads.py
+	$(PYTHON) -m tools.loads
+
+# The same column extracted in the kit's maximum-capacitance style, for the
+# bitline check that signoff's nominal extraction cannot make
+HRHC := build/hrhc/column.spice build/hrhc/columns3.spice
+
+maxcap-netlists: $(HRHC)
+
+$(HRHC) &: $(LAYOUTS) layout/extract_hrhc.tcl tools/hrhc.py
+	mkdir -p build/hrhc
+	for cell in column columns3; do \
+	  $(MAGIC) -T sky130A layout/extract_hrhc.tcl $$cell > build/hrhc/$$cell.log 2>&1 || { tail -n 20 build/hrhc/$$cell.log; exit 1; }; \
+	  $(PYTHON) -m tools.hrhc build/hrhc/$$cell.raw.spice cells/$$cell.spice $$cell build/hrhc/$$cell.spice || exit 1; \
+	done
 
 # The layout plot in doc/ is committed; this remakes it.
 layout-plot: layout
-	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/column.gds -rd png=doc/column_layout.png
 
 # The stimulus files are committed; this remakes them from the sequence.
 stimulus:
@@ -64,15 +88,15 @@ stimulus:
 # Benches at one corner
 # =============================================================================
 
-pattern pattern200 read power rblcap decode: rtl layout
+pattern pattern200 read power rblcap decode: rtl pex
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $@ --corner $(CORNER)
 
-trip: layout
+trip: pex
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$(SKEW)
 
 # The array model's parameters from block runs, and its march against the
 # transistors' own access
-model-check: rtl layout
+model-check: rtl pex
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) model --corner $(CORNER)
 
 # The controller's own bench and reset test around the model, and its flow
@@ -83,18 +107,18 @@ flow:
 	$(SIGNOFF) sim $(CONFIG) flow
 
 # Every setting is recorded, a failing one too.
-skew-sweep: layout
+skew-sweep: pex
 	mkdir -p $(RUNS)
 	for skew in 1 2 3; do \
 	  record=$(RUNS)/skew_sweep_$(CORNER)_s$$skew.txt; \
-	  echo "# make skew-sweep CORNER=$(CORNER) SAMPLES=$(SAMPLES), skew S$$skew, extracted slice" > $$record; \
+	  echo "# make skew-sweep CORNER=$(CORNER) SAMPLES=$(SAMPLES), skew S$$skew, extracted slice and column" > $$record; \
 	  $(SIGNOFF) sim -j $(JOBS) $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --at skew=$$skew >> $$record 2>&1; \
 	  echo "# exit status $$?" >> $$record; \
 	done
 
 # Crossings of supply, temperature and passives that the sign-off corners leave
 # out, run once outside CI. Every record keeps its command and exit status.
-crossings: rtl layout
+crossings: rtl pex
 	mkdir -p $(RUNS)/crossings
 	run() { record=$(RUNS)/crossings/$$1.txt; shift; \
 	  echo "# make crossings: signoff sim -j $(JOBS) runs/crossings.toml $$*" > $$record; \
@@ -124,7 +148,7 @@ datasheet:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl layout unit
+test: rtl pex maxcap-netlists unit
 	set -o pipefail; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run -j $(JOBS) $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \

@@ -4,8 +4,8 @@ decode: read and write row paths with the controller
 * -----------------------------------------------------------------------------
 
 .include control.spice
-.include column.spice
 .include array.spice
+.include ../build/extracted/loads.spice
 
 * =============================================================================
 * Supply and controller
@@ -52,26 +52,18 @@ XWD WA_Q0 WA_Q1 WA_Q2 WA_Q3 WA_Q4 WA_Q5 WA_Q6 WWL_EN
 * =============================================================================
 * Wordline loads, all 16 columns
 * =============================================================================
-* A read wordline carries 15 columns of gate load and one real read port,
-* whose bitline sits precharged and whose cell holds 0.
+* Every wordline carries the gates and row wire of all 16 columns, cut from
+* the extracted column.
 
 .subckt rwl8 W0 W1 W2 W3 W4 W5 W6 W7 VDD
-XL0 W0 0 rwlload15
-XL1 W1 0 rwlload15
-XL2 W2 0 rwlload15
-XL3 W3 0 rwlload15
-XL4 W4 0 rwlload15
-XL5 W5 0 rwlload15
-XL6 W6 0 rwlload15
-XL7 W7 0 rwlload15
-XP0 VDD W0 0 0 rdport
-XP1 VDD W1 0 0 rdport
-XP2 VDD W2 0 0 rdport
-XP3 VDD W3 0 0 rdport
-XP4 VDD W4 0 0 rdport
-XP5 VDD W5 0 0 rdport
-XP6 VDD W6 0 0 rdport
-XP7 VDD W7 0 0 rdport
+XL0 W0 0 rwlload16
+XL1 W1 0 rwlload16
+XL2 W2 0 rwlload16
+XL3 W3 0 rwlload16
+XL4 W4 0 rwlload16
+XL5 W5 0 rwlload16
+XL6 W6 0 rwlload16
+XL7 W7 0 rwlload16
 .ends rwl8
 
 .subckt wwl8 W0 W1 W2 W3 W4 W5 W6 W7

@@ -12,12 +12,12 @@
 * | 3      | 127 | 1      | 1      | rises   |
 * | 4      | 62  | 0      | 0      | falls   |
 *
-* The other read ports hold 1, as in the pattern bench. tools/model_check.py
+* The other cells hold 1, as in the pattern bench. tools/model_check.py
 * sets the parameters below from the row path run and measures the waveform
 * that is written.
 
-.include column.spice
 .include array.spice
+.include ../build/extracted/loads.spice
 
 * delays from E0 at the CLK pin, set by the run
 .param pch_delay = 1.5n
@@ -73,49 +73,20 @@ XL PCH_B SAE EN0A EN0B EN1A EN1B SEL0 0 0 0 0 0 0 0 0 0
 * =============================================================================
 * Write wordlines, write data and write enable are low.
 
-XCOL RBL0 RBL1 WBL WBLB VPWR VPWR VPWR VPWR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL62 RWL63 0 0 0 0 0 0 0 0 0
+XCOL RBL0 RBL1 WBL WBLB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL62 RWL63 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL126
++ RWL127 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 RWL126 RWL127 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PCH_B SAE
-+ EN0A EN0B EN1A EN1B SEL0 0 0 DOUT VPWR 0 column
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PCH_B SAE EN0A EN0B EN1A EN1B
++ SEL0 0 0 DOUT VPWR 0 column
 
 * DOUT into a flip-flop input and its wire
 XFF 0 DOUT 0 0 VPWR VPWR QFF sky130_fd_sc_hd__dfxtp_1
 CDOUT DOUT 0 20f
 
 * stored data
-.ic v(xcol.xslice.xc00_q)={vdd} v(xcol.xslice.xc00_qb)=0
-.ic v(xcol.xslice.xc01_q)={vdd} v(xcol.xslice.xc01_qb)=0
-.ic v(xcol.xslice.xc02_q)={vdd} v(xcol.xslice.xc02_qb)=0
-.ic v(xcol.xslice.xc03_q)={vdd} v(xcol.xslice.xc03_qb)=0
-.ic v(xcol.xslice.xc10_q)={vdd} v(xcol.xslice.xc10_qb)=0
-.ic v(xcol.xslice.xc11_q)={vdd} v(xcol.xslice.xc11_qb)=0
-.ic v(xcol.xslice.xc12_q)={vdd} v(xcol.xslice.xc12_qb)=0
-.ic v(xcol.xslice.xc13_q)={vdd} v(xcol.xslice.xc13_qb)=0
-.ic v(xcol.xb4.q)={vdd} v(xcol.xb4.qb)=0
-.ic v(xcol.xb7.q)={vdd} v(xcol.xb7.qb)=0
-.ic v(xcol.xb12.q)={vdd} v(xcol.xb12.qb)=0
-.ic v(xcol.xb19.q)={vdd} v(xcol.xb19.qb)=0
-.ic v(xcol.xb24.q)={vdd} v(xcol.xb24.qb)=0
-.ic v(xcol.xb31.q)={vdd} v(xcol.xb31.qb)=0
-.ic v(xcol.xb32.q)={vdd} v(xcol.xb32.qb)=0
-.ic v(xcol.xb40.q)={vdd} v(xcol.xb40.qb)=0
-.ic v(xcol.xb47.q)={vdd} v(xcol.xb47.qb)=0
-.ic v(xcol.xb55.q)={vdd} v(xcol.xb55.qb)=0
-.ic v(xcol.xb62.q)=0 v(xcol.xb62.qb)={vdd}
-.ic v(xcol.xb63.q)={vdd} v(xcol.xb63.qb)=0
-.ic v(xcol.xb68.q)={vdd} v(xcol.xb68.qb)=0
-.ic v(xcol.xb71.q)={vdd} v(xcol.xb71.qb)=0
-.ic v(xcol.xb76.q)={vdd} v(xcol.xb76.qb)=0
-.ic v(xcol.xb83.q)={vdd} v(xcol.xb83.qb)=0
-.ic v(xcol.xb88.q)={vdd} v(xcol.xb88.qb)=0
-.ic v(xcol.xb95.q)={vdd} v(xcol.xb95.qb)=0
-.ic v(xcol.xb96.q)={vdd} v(xcol.xb96.qb)=0
-.ic v(xcol.xb104.q)={vdd} v(xcol.xb104.qb)=0
-.ic v(xcol.xb111.q)={vdd} v(xcol.xb111.qb)=0
-.ic v(xcol.xb119.q)={vdd} v(xcol.xb119.qb)=0
-.ic v(xcol.xb126.q)=0 v(xcol.xb126.qb)={vdd}
-.ic v(xcol.xb127.q)={vdd} v(xcol.xb127.qb)=0
+.include model_column_cells.spice
 
 * =============================================================================
 * Run

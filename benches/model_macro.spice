@@ -3,8 +3,8 @@
 * -----------------------------------------------------------------------------
 * The macro with one simulated column reads the rows of the column bench in
 * its order, one access every 10 ns from E0 = 12.5 ns, so DOUT rises and
-* falls in both sectors. Each access also writes row 5, which has no cell
-* in the simulated column, with toggling data. tools/model_check.py takes
+* falls in both sectors. Each access also writes row 5, which no access
+* reads, with toggling data. tools/model_check.py takes
 * the access as pattern_check does, from E0 at the CLK pin to DOUT within
 * 10% of its rail.
 *
@@ -16,8 +16,8 @@
 * | 3      | 42.5    | 127      | 1      | rises    |
 * | 4      | 52.5    | 62       | 0      | falls    |
 
-.include column.spice
 .include array.spice
+.include ../build/extracted/loads.spice
 
 VSUP VPWR 0 {vdd}
 
@@ -51,45 +51,14 @@ VLO LO 0 0
 * read and write every access, write row 5, S2
 XM CLK RST_N REQ RA0 HI HI HI HI HI RA6 REQ HI LO HI LO LO LO LO
 + DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN LO HI
-+ READY RBL0 RBL1 VPWR VPWR DOUT VPWR VPWR VPWR VPWR 0 macro
++ READY RBL0 RBL1 DOUT VPWR VPWR 0 macro
 
 * output load, a kit flip-flop input and 20 fF
 XFF CLK DOUT 0 0 VPWR VPWR QFF sky130_fd_sc_hd__dfxtp_1
 CDOUT DOUT 0 20f
 
 * stored data, as in the column bench
-.ic v(xm.xcol0.xslice.xc00_q)={vdd} v(xm.xcol0.xslice.xc00_qb)=0
-.ic v(xm.xcol0.xslice.xc01_q)={vdd} v(xm.xcol0.xslice.xc01_qb)=0
-.ic v(xm.xcol0.xslice.xc02_q)={vdd} v(xm.xcol0.xslice.xc02_qb)=0
-.ic v(xm.xcol0.xslice.xc03_q)={vdd} v(xm.xcol0.xslice.xc03_qb)=0
-.ic v(xm.xcol0.xslice.xc10_q)={vdd} v(xm.xcol0.xslice.xc10_qb)=0
-.ic v(xm.xcol0.xslice.xc11_q)={vdd} v(xm.xcol0.xslice.xc11_qb)=0
-.ic v(xm.xcol0.xslice.xc12_q)={vdd} v(xm.xcol0.xslice.xc12_qb)=0
-.ic v(xm.xcol0.xslice.xc13_q)={vdd} v(xm.xcol0.xslice.xc13_qb)=0
-.ic v(xm.xcol0.xb4.q)={vdd} v(xm.xcol0.xb4.qb)=0
-.ic v(xm.xcol0.xb7.q)={vdd} v(xm.xcol0.xb7.qb)=0
-.ic v(xm.xcol0.xb12.q)={vdd} v(xm.xcol0.xb12.qb)=0
-.ic v(xm.xcol0.xb19.q)={vdd} v(xm.xcol0.xb19.qb)=0
-.ic v(xm.xcol0.xb24.q)={vdd} v(xm.xcol0.xb24.qb)=0
-.ic v(xm.xcol0.xb31.q)={vdd} v(xm.xcol0.xb31.qb)=0
-.ic v(xm.xcol0.xb32.q)={vdd} v(xm.xcol0.xb32.qb)=0
-.ic v(xm.xcol0.xb40.q)={vdd} v(xm.xcol0.xb40.qb)=0
-.ic v(xm.xcol0.xb47.q)={vdd} v(xm.xcol0.xb47.qb)=0
-.ic v(xm.xcol0.xb55.q)={vdd} v(xm.xcol0.xb55.qb)=0
-.ic v(xm.xcol0.xb62.q)=0 v(xm.xcol0.xb62.qb)={vdd}
-.ic v(xm.xcol0.xb63.q)={vdd} v(xm.xcol0.xb63.qb)=0
-.ic v(xm.xcol0.xb68.q)={vdd} v(xm.xcol0.xb68.qb)=0
-.ic v(xm.xcol0.xb71.q)={vdd} v(xm.xcol0.xb71.qb)=0
-.ic v(xm.xcol0.xb76.q)={vdd} v(xm.xcol0.xb76.qb)=0
-.ic v(xm.xcol0.xb83.q)={vdd} v(xm.xcol0.xb83.qb)=0
-.ic v(xm.xcol0.xb88.q)={vdd} v(xm.xcol0.xb88.qb)=0
-.ic v(xm.xcol0.xb95.q)={vdd} v(xm.xcol0.xb95.qb)=0
-.ic v(xm.xcol0.xb96.q)={vdd} v(xm.xcol0.xb96.qb)=0
-.ic v(xm.xcol0.xb104.q)={vdd} v(xm.xcol0.xb104.qb)=0
-.ic v(xm.xcol0.xb111.q)={vdd} v(xm.xcol0.xb111.qb)=0
-.ic v(xm.xcol0.xb119.q)={vdd} v(xm.xcol0.xb119.qb)=0
-.ic v(xm.xcol0.xb126.q)=0 v(xm.xcol0.xb126.qb)={vdd}
-.ic v(xm.xcol0.xb127.q)={vdd} v(xm.xcol0.xb127.qb)=0
+.include model_macro_cells.spice
 
 * =============================================================================
 * Run

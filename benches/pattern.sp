@@ -2,13 +2,14 @@ pattern: checkerboard and inverse at 100 MHz
 * -----------------------------------------------------------------------------
 * pattern.sp  whole macro, checkerboard and inverse at 100 MHz
 * -----------------------------------------------------------------------------
-* The critical column with its decoders and controller, the other 15 columns
-* as loads. The 48 read-port stacks of each sector hold 1, the worst leakage
-* for a read-0. tools/pattern_check.py judges the waveform that is written.
+* The extracted critical column with its decoders and controller, the other
+* 15 columns as loads cut from its extraction. The 48 rows of each sector that
+* the sequence never reads hold 1, the worst leakage for a read-0.
+* tools/pattern_check.py judges the waveform that is written.
 
-.include column.spice
 .include control.spice
 .include array.spice
+.include ../build/extracted/loads.spice
 .include pattern_stimulus.spice
 
 * supply
@@ -16,7 +17,7 @@ VSUP VDD 0 {vdd}
 
 * macro
 XM CLK RST_N RE RA0 RA1 RA2 RA3 RA4 RA5 RA6 WE WA0 WA1 WA2 WA3 WA4 WA5 WA6 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 SKEW0 SKEW1
-+ READY RBL0 RBL1 VDD VDD DOUT VDD VDD VDD VDD 0 macro
++ READY RBL0 RBL1 DOUT VDD VDD 0 macro
 
 * output load, a kit flip-flop input and 20 fF
 XFF CLK DOUT 0 0 VDD VDD QFF sky130_fd_sc_hd__dfxtp_1

@@ -8,9 +8,9 @@ power: macro supply current at 100 MHz with a read and a write in every access
 * macro current is 16 times the column's plus the row path's, averaged over
 * six accesses after two that settle the bitlines.
 
-.include column.spice
 .include control.spice
 .include array.spice
+.include ../build/extracted/loads.spice
 .include power_stimulus.spice
 
 * supplies
@@ -20,7 +20,7 @@ VSUPO VDDO 0 {vdd}
 
 * macro
 XM CLK RST_N RE RA0 RA1 RA2 RA3 RA4 RA5 RA6 WE WA0 WA1 WA2 WA3 WA4 WA5 WA6 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 SKEW0 SKEW1
-+ READY RBL0 RBL1 VDDC VDDC DOUT VDDC VDDC VDDR VDDC 0 macro
++ READY RBL0 RBL1 DOUT VDDR VDDC 0 macro
 
 * output load on its own supply, a kit flip-flop input and 20 fF
 XFF CLK DOUT 0 0 VDDO VDDO QFF sky130_fd_sc_hd__dfxtp_1

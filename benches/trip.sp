@@ -8,8 +8,7 @@ oshskewread trip: sense trip differential of the column slice
 * control section moves the pull source between cycles and searches for the
 * smallest differential that turns DOUT to 1.
 
-.include column.spice
-.include trip_load.spice
+.include ../build/extracted/loads.spice
 
 * The latch decides on a race between two nearly equal discharges, and the
 * default truncation tolerance moved the trip by up to 13 mV. trtol=3 and the
@@ -89,10 +88,10 @@ XS    rbl0 rbl1 wbl wblb 0 0 0 0 0 0 0 0 wwl wwl wwl wwl wwl wwl wwl wwl
 RWBL  wbl  vdd 1k
 RWBLB wblb 0   1k
 
-XL0   rbl0 vdd 0 sectorports
-XL1   rbl1 vdd 0 sectorports
-XW0   rbl0 0 0 0 0 rblwire60
-XW1   rbl1 0 0 0 0 rblwire60
+* the other 60 rows of each sector, read ports and wire, cut from the
+* extracted column
+XL0   rbl0 vdd 0 bitline_rest0
+XL1   rbl1 vdd 0 bitline_rest1
 
 * DOUT into a flip-flop input and its wire
 XFF   0 dout 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1

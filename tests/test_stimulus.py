@@ -12,6 +12,17 @@ ROOT = Path(__file__).resolve().parent.parent
 def test_generated_files_are_current():
     for name, (clock, make) in stimulus.BENCHES.items():
         assert (ROOT / "benches" / f"{name}_stimulus.spice").read_text() == stimulus.deck_text(name, clock, make)
+    for name, prefix in stimulus.MODEL_CELLS.items():
+        assert (ROOT / "benches" / f"{name}_cells.spice").read_text() == stimulus.model_cells(name, prefix)
+
+
+def test_every_cell_of_each_simulated_column_has_stored_data():
+    for bench in ("pattern", "pattern200", "read", "power"):
+        for column, cells in sequence.initial_cells(bench).items():
+            assert sorted(cells) == list(range(128))
+    read = sequence.initial_cells("read")
+    assert read[1][63] == 0 and read[1][127] == 1 and read[1][5] == 1 and read[1][70] == 0
+    assert all(read[0][row] == 1 - read[1][row] for row in range(128))
 
 
 def test_rows_sharing_low_address_bits_hold_opposite_data():

@@ -329,8 +329,7 @@ class Runner:
             if len(re.findall(pattern, text, re.M)) != 1:
                 raise ModelCheckError(f"{path} does not set {key} once")
             text = re.sub(pattern, setting, text, flags=re.M)
-        text = text.replace(".include column.spice", f".include {os.path.join(ROOT, 'benches', 'column.spice')}")
-        text = text.replace(".include array.spice", f".include {os.path.join(ROOT, 'benches', 'array.spice')}")
+        text = absolute_includes(text)
         copy = os.path.join(self.folder, f"{name}_body.spice")
         with open(copy, "w") as stream:
             stream.write(text)
@@ -341,20 +340,7 @@ class Runner:
         benches = os.path.join(ROOT, "benches")
         with open(os.path.join(benches, "trip.sp")) as stream:
             body = stream.read().split("\n", 1)[1]
-        with open(os.path.join(benches, "trip_load.spice")) as stream:
-            load_text = stream.read()
-        # the netlist holds rdport, so the load's own copy is dropped
-        load_text, dropped = re.subn(r"^\.include \.\./cells/rdport\.spice\s*$", "", load_text, flags=re.M)
-        if dropped != 1:
-            raise ModelCheckError("trip_load.spice does not include cells/rdport.spice once")
-        load_copy = os.path.join(self.folder, "model_trip_load.spice")
-        with open(load_copy, "w") as stream:
-            stream.write(load_text)
-        for old, new in ((".include column.spice", f".include {os.path.join(benches, 'column.spice')}"),
-                         (".include trip_load.spice", f".include {load_copy}")):
-            if body.count(old) != 1:
-                raise ModelCheckError(f"trip.sp does not hold '{old}' once")
-            body = body.replace(old, new)
+        body = absolute_includes(body)
         body_copy = os.path.join(self.folder, "model_trip_body.spice")
         with open(body_copy, "w") as stream:
             stream.write(body)
@@ -380,6 +366,18 @@ class Runner:
         deck = self.deck("model_macro", "model macro: whole-macro reads", body, extra=[f".include {control}"])
         self.ngspice("model_macro", deck, "macro")
         return access_figure(load(data, ("clk", "dout")), vdd, MACRO_STARTS_NS, MACRO_EXPECT)
+
+
+def absolute_includes(text):
+    """The deck text with each relative .include made absolute from benches/, as signoff resolves it."""
+    def resolve(match):
+        path = match[1]
+        if not os.path.isabs(path):
+            path = os.path.normpath(os.path.join(ROOT, "benches", path))
+        if not os.path.isfile(path):
+            raise ModelCheckError(f"the deck includes {path}, which does not exist")
+        return f".include {path}"
+    return re.sub(r"^\.include\s+(\S+)\s*$", resolve, text, flags=re.M)
 
 
 def write_parameters(path, params, corner):

@@ -71,7 +71,7 @@ def accesses():
 
 
 def read_accesses():
-    """Two far-end reads, one a sector, with a write of toggling data to a row that has no cell in the bench."""
+    """Two far-end reads, one a sector, with a write of toggling data to row 5 of every column."""
     return [Access(63, 5, 0x0000, expect=None), Access(127, 5, 0xFFFF, expect=None)]
 
 
@@ -82,16 +82,22 @@ def power_accesses(count=8):
 
 
 def initial_cells(bench):
-    """{simulated column: {row: bit}} of the full cells at time zero, set in the deck by .ic."""
-    rows_here = rows()
+    """{simulated column: {row: bit}} of all 128 cells at time zero, set in the deck by .ic.
+
+    Rows that the sequence never reads hold the data that is worst for the bench: 1 in the pattern
+    benches, the leakier state for a read-0."""
+    every = range(128)
     if bench in ("pattern", "pattern200"):
-        return {0: {row: 1 - checkerboard(row) for row in rows_here}}
+        accessed = {row: 1 - checkerboard(row) for row in rows()}
+        return {0: {row: accessed.get(row, 1) for row in every}}
     if bench == "read":
-        # column 0 reads 0 in sector 0 and 1 in sector 1, column 1 the other way round
-        first = {row: 1 if row < 64 else 0 for row in rows_here} | {63: 0, 127: 1}
-        return {0: first, 1: {row: 1 - bit for row, bit in first.items()}}
+        # the middle column reads 0 in sector 0 and 1 in sector 1, its neighbours the other way round
+        middle = {row: 1 if row < 64 else 0 for row in every} | {63: 0, 127: 1}
+        inverse = {row: 1 - bit for row, bit in middle.items()}
+        return {0: inverse, 1: middle, 2: dict(inverse)}
     if bench == "power":
-        return {0: {row: checkerboard(row) for row in rows_here}}
+        accessed = {row: checkerboard(row) for row in rows()}
+        return {0: {row: accessed.get(row, 1) for row in every}}
     raise ValueError(f"no initial cells for bench {bench}")
 
 
