@@ -284,9 +284,52 @@ proc bitcell_cell {} {
     }
 }
 
+# =============================================================================
+# bittap
+# =============================================================================
+# A substrate tap row, placed between two rows on the edge that they would
+# share (their bottom edges). The well runs the length of the column and a
+# tap's reach cannot cross it, so the strips left of the well are out of
+# reach of the cell's own tap more than about 12 rows from a column end. The
+# row bridges every track, the well and PD0's source strip across the gap,
+# and carries a tap butted on that strip.
+
+namespace eval bitcell {
+    variable tapheight 0.70
+}
+
+proc bitcell_tap {} {
+    namespace upvar bitcell n0 n0 n1 n1 nwidth nw x0 x0 tapheight Ht \
+        wbl twbl vss tvss vdd tvdd wblb twblb rbl trbl m2w m2w supw supw m3w m3w
+
+    load bittap -force
+    snap internal
+
+    # tracks, well and the VSS strip across the gap
+    foreach {x w} [list $twbl $m2w $tvss $supw $tvdd $supw $twblb $m2w] {
+        draw_rect metal2 [expr {$x - $w / 2}] 0 [expr {$x + $w / 2}] $Ht
+    }
+    draw_rect metal3 [expr {$trbl - $m3w / 2}] 0 [expr {$trbl + $m3w / 2}] $Ht
+    draw_rect nwell [expr {$n0 + $nw + 0.34}] 0 [expr {$n1 - 0.34}] $Ht
+    draw_rect ndiff $n0 0 [expr {$n0 + $nw}] $Ht
+
+    # tap, 0.27 clear of the end rows' pull-down channels and of the
+    # neighbouring column's read stack, butted on a stub of the strip
+    set y0 0.105
+    set y1 [expr {$Ht - 0.105}]
+    set xt 0.10
+    set stub [expr {$n0 - 0.125}]
+    draw_rect ndiff    $stub $y0 $n0 $y1
+    draw_rect psubdiff -0.105 $y0 $stub $y1
+    bitcell_square psubdiffcont $xt [expr {$Ht / 2}] 0.085
+    draw_rect locali [expr {$xt - 0.165}] [expr {$Ht / 2 - 0.085}] $x0 [expr {$Ht / 2 + 0.085}]
+    draw_rect locali [expr {$x0 - 0.085}] 0 [expr {$x0 + 0.085}] $Ht
+}
+
 # Snap and units are the caller's, so both are put back afterwards.
 set bitcell::units [units]
 set bitcell::snap  [snap]
 bitcell_cell
+bitcell_tap
 snap $bitcell::snap
 units $bitcell::units
