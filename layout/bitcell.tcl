@@ -23,6 +23,8 @@ namespace eval bitcell {
     variable n1 [expr {$p1 + $pwidth + $nwell1}]
     variable n2 [expr {$n1 + $nwidth + $rgap}]
     variable width [expr {$n2 + $nwidth + $edge}]
+    variable well0 [expr {$n0 + $nwidth + 0.34}]
+    variable well1 [expr {$n1 - 0.34}]
 
     # gate tracks along y
     # PD1 and RB sit lower than the other upper gates, so that the substrate
@@ -161,7 +163,7 @@ proc bitcell_cell {} {
     box -1um [expr {$H + $ext}]um 6um [expr {$H + 0.5}]um
     erase ndiff
     erase pdiff
-    draw_rect nwell [expr {$n0 + $nw + 0.34}] [expr {-$ext - 0.18}] [expr {$n1 - 0.34}] [expr {$H + $ext + 0.18}]
+    draw_rect nwell $bitcell::well0 [expr {-$ext - 0.18}] $bitcell::well1 [expr {$H + $ext + 0.18}]
 
     # well tap below PU1, clear of both pull-up channels
     draw_rect nsubdiff [expr {$xt - 0.205}] -0.09 [expr {$xt + 0.205}] 0.09
@@ -310,7 +312,7 @@ proc bitcell_tap {} {
         draw_rect metal2 [expr {$x - $w / 2}] 0 [expr {$x + $w / 2}] $Ht
     }
     draw_rect metal3 [expr {$trbl - $m3w / 2}] 0 [expr {$trbl + $m3w / 2}] $Ht
-    draw_rect nwell [expr {$n0 + $nw + 0.34}] 0 [expr {$n1 - 0.34}] $Ht
+    draw_rect nwell $bitcell::well0 0 $bitcell::well1 $Ht
     draw_rect ndiff $n0 0 [expr {$n0 + $nw}] $Ht
 
     # tap, 0.27 clear of the end rows' pull-down channels and of the

@@ -192,6 +192,11 @@ proc column_body {rows whole} {
             column_vline metal2 $x $wheight $column::sector0 $w
         }
     }
+
+    # The driver's well reaches its top edge, so it is joined to the array's.
+    if {$whole} {
+        draw_rect nwell $bitcell::well0 $wheight $bitcell::well1 $column::sector0
+    }
     column_vline metal3 $bitcell::rbl $low0 $top0 $bitcell::m3w
     column_vline metal3 $bitcell::rbl $top1 $high1 $bitcell::m3w
 
@@ -247,7 +252,7 @@ proc column_ports {rows whole} {
         }
     }
     if {$whole} {
-        set y [wdrv::line WEN]
+        set y $wdrv::weny
         column_label WEN metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
         column_label DIN metal3 [expr {$wdrv::din - 0.15}] 0 [expr {$wdrv::din + 0.15}] 0.3
     }
@@ -301,7 +306,7 @@ proc column_array {} {
         set y [latchrow::line $net]
         column_label $net metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     }
-    set y [wdrv::line WEN]
+    set y $wdrv::weny
     column_label WEN metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     for {set sector 0} {$sector < 2} {incr sector} {
         for {set local 0} {$local < $column::rows} {incr local} {
