@@ -43,7 +43,8 @@ EXTRACT := build/extracted/column.spice build/extracted/slice.spice build/extrac
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/column.tcl layout/bitcell.tcl layout/asa.tcl layout/rblpre.tcl layout/wdrv.tcl layout/draw.tcl
+$(LAYOUTS) &: layout/column.tcl layout/bitcell.tcl layout/latchrow.tcl layout/asa.tcl layout/rblpre.tcl layout/wdrv.tcl \
+              layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $(LAYOUTS)
 	$(MAGIC) layout/column.tcl > build/layout/column.log 2>&1 || { tail -n 20 build/layout/column.log; exit 1; }
