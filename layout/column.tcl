@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 
 source layout/bitcell.tcl
+source layout/asa.tcl
+source layout/rblpre.tcl
 source layout/latchrow.tcl
 source layout/wdrv.tcl
 
@@ -52,6 +54,20 @@ proc column_via3 {x y} {
 proc column_stack {x y} {
     draw_via2 $x $y
     column_via3 $x $y
+}
+
+# control line and supply rails of the latch row, in the column
+proc column_line {net} {
+    return [expr {$column::latch + $latchrow::line($net)}]
+}
+
+proc column_rails {net} {
+    set found {}
+    foreach {name y} $latchrow::rails {
+        if {$name eq $net} { lappend found [expr {$column::latch + $y}] }
+    }
+    if {$found eq {}} { error "column: the latch row has no $net rail" }
+    return $found
 }
 
 # A port label needs a shape of the labelled cell, so a small piece of the
@@ -213,7 +229,7 @@ proc column_body {rows whole} {
         column_stack $bitcell::vdd $y
     }
     foreach {net x} [list VDD $bitcell::vdd VSS $bitcell::vss] {
-        foreach y [latchrow::rails $net] { column_via3 $x $y }
+        foreach y [column_rails $net] { column_via3 $x $y }
         if {$whole} {
             column_stack $x [expr {$wheight + $gap / 2}]
         }
@@ -242,7 +258,7 @@ proc column_ports {rows whole} {
         column_label $net metal4 [expr {$x - $ws / 2}] [expr {$column::top - 0.4}] [expr {$x + $ws / 2}] $column::top
     }
     foreach net {SAE SEL0 EN0A EN0B EN1A EN1B PCH_B} {
-        set y [latchrow::line $net]
+        set y [column_line $net]
         column_label $net metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     }
     foreach sector {0 1} {
@@ -303,7 +319,7 @@ proc column_array {} {
         column_label $net metal4 [expr {$x - $column::strapw / 2}] [expr {$column::top - 0.4}] [expr {$x + $column::strapw / 2}] $column::top
     }
     foreach net {SAE SEL0 EN0A EN0B EN1A EN1B PCH_B} {
-        set y [latchrow::line $net]
+        set y [column_line $net]
         column_label $net metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     }
     set y $wdrv::weny
