@@ -188,3 +188,110 @@ The change of section 3's fix (SAE from a clock gate, RWL_EN delayed behind the 
      - read at ss_cold and ff_hot.
 
 The reviewer also checked, and found sound: the Liberty sums behind the controller delays, the clock gate's setup, hold and glitch cases at 45%, 50% and 55% high time, the decoder race with kit gates at every corner (thin at ff), precharge overlap, back-to-back accesses, a write and a read in one access, reset and the first access, and the supply current. The decoder race at ss_cold turned out worse in the macro than with kit gates, and was mended with a second delay cell (design notes).
+
+5. Review of the drawn slice
+----------------------------
+
+The landed slice, model, logic bench, flow and datasheet were read as a design review: the netlists, the layout scripts and plot, the read waveforms at ss_cold, the pending list and a clean clone's CI run. The model, the logic bench, the flow and the faults held. The table gives the four faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The drawn bitcell was 4.0 um along the bitline and 3.9 um across, while the column's wire estimate gave each of the 60 undrawn rows 1.56 um. With the drawn pitch in every row the read bitline came to 116 fF at ss_cold, and the read-1 margin to about 18 mV at ss_cold and 10 mV at fs_hot, so the slice's figures held only for a cell that was not drawn.
+     - serious
+     - A dense thin cell, 4.955 um across and 1.24 um along the bitline (6.14 um2), with the read bitline on metal3. The whole column is drawn and extracted, so no row's wire is estimated.
+     - rblcap, read and trip at every corner on the extracted column.
+   * - 26
+     - The drawn latch was 65 x 37 um for one 3.9 um column, so 16 latches could not sit under the array, and its wiring (about 20 fF on each output and 27 fF on each X node) cost about 0.56 ns of access at ss_cold, leaving 5.06 ns against 5 ns.
+     - serious
+     - The latch, precharge and write driver are each drawn within the column's width, the latch's units interleaved along the column, and the output path cut to three gate stages and budgeted at 0.5 ns.
+     - pattern access_ns at every corner and at the ss, 1.62 V, 105 C crossing; DRC of the three abutted columns.
+   * - 27
+     - Every row of the macro was labelled "on the schematic", because the decoders, the write driver, the other bitcells and read ports and the kit cells of the row path had no layout.
+     - moderate
+     - The whole column is drawn and every bench simulates its extraction. The row decoders and the row path's kit cells are not drawn yet, so the whole-macro rows keep that label, as the README says.
+     - signoff's label on each row.
+   * - 28
+     - The 200 MHz run, about 10 minutes, started 19 minutes into CI because its row stood last, and then ran alone.
+     - minor
+     - Its row now stands beside the function rows in the locked limits. No limit moved.
+     - the CI time of each landing.
+
+6. Review of the plan at pitch
+------------------------------
+
+A reviewer who had no part in it read the plan for the column at pitch against the specification before it was built. The table gives its five findings, each fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - At 1.9 um a row and 0.27 fF/um, the wire of 64 rows is 32.7 fF, and with the ports, the latch and precharge gates and the latch's input strip the bitline came to 60.1 fF at ss_cold.
+     - serious
+     - The row is sized by its extracted share of the bitline, at most 0.31 fF at nominal, and the latch is booked as 10 fF of gates plus its strip. The drawn cell holds 0.256 fF a row at nominal and 0.307 fF at maximum capacitance.
+     - rblcap at every corner on the extracted column.
+   * - 30
+     - signoff extracts once in Magic's nominal style and simulates that netlist at every corner, so cap = high moves no extracted wire. The kit's maximum-capacitance style is about 19% higher for this wiring, so a 55 fF line at nominal could be 60 fF at ss_cold's passives and still pass.
+     - serious
+     - The bitline budget holds at maximum capacitance. A pending row whose reason starts with 'tool:' names the limit, and signoff/maxcap.toml runs rblcap and read at ss_cold on the column and array extracted in the ngspice(hrhc) style, failing when the bitline passes 60 fF.
+     - signoff/maxcap.toml in make test.
+   * - 31
+     - The 500 trip runs on the full column would hold about 1,210 devices each instead of 480, about 76 more CPU-minutes, and CI would take about 46 minutes.
+     - serious
+     - The trip bench holds the drawn slice, cut from the column by the same script, and the rest of each bitline as the read ports and wire of the column's own extraction (tools/loads.py). Only single-run benches hold the full column.
+     - the CI time of each landing.
+   * - 32
+     - The access budget left out DOUT's own run across sector 0 (about 15 fF) and the slow hot crossing, which has run 0.04 to 0.06 ns slower than ss_cold.
+     - minor
+     - DOUT's run is drawn in the column and extracted, and the budget is 4.6 ns at ss_cold and 4.8 ns at ss, 1.62 V, 105 C.
+     - pattern at ss_cold and at the ss_hot crossing.
+   * - 33
+     - A lone extracted column holds no net of its neighbour, so the read bench would lose the neighbouring falling read bitline, nearly all of the 10.7 mV droop at ff_hot.
+     - minor
+     - The read bench holds three abutted columns extracted as one array. The middle one reads the opposite of both neighbours, and every write bitline swings.
+     - read at every corner.
+
+7. Review of the output path
+----------------------------
+
+The change of the latch's output path to three gate stages (node L with stacks onto it and a keeper, then the DOUT inverter) was read before it was built by a reviewer who had no part in it and got only the specification and the changed plan. The reviewer rebuilt the latch as a schematic from the plan and simulated it at the corners. The table gives its three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The keeper's NMOS (0.42/0.5) carried 72 uA against 44 uA of the two-PMOS pull-up stack at ss_cold, so L reached only 0.28 V of the 0.72 V that the DOUT inverter needs, and a read-0 after a read-1 left DOUT high at ss_cold and at tt.
+     - serious
+     - The keeper is off while SAE is high (a series device in each leg, gated by SAEB and SAEL), and the pull-up stacks are 2.0/0.15.
+     - pattern at every corner, and the latch's timing at ss_cold.
+   * - 35
+     - The plan's access terms, 2.5 + 0.8 + 0.45 + 0.5 ns, add up to 4.25 ns, and the extracted first layout took its decision 4.30 ns after E0, so a 0.5 ns output path left about 4.8 ns at ss_cold and no margin at ss_hot.
+     - serious
+     - The 4.6 ns budget holds the pattern's 0.35 ns over the read bench, which the reviewer did not have. The latch is drawn to 0.45 ns from SAE to the decision and 0.45 ns from the decision to DOUT, both extracted.
+     - pattern access_ns at every corner and at the ss_hot crossing.
+   * - 36
+     - The read-1 path took 498 ps from the decision to DOUT at ss_cold before any wire, and the weak 0.42 um PMOS of the D inverters gained nothing, because a losing output dipped no lower than 1.04 V.
+     - moderate
+     - The D inverters take a 0.84/0.15 PMOS.
+     - the latch's timing at ss_cold.
+
+The reviewer also checked, and found sound: the polarity in both sectors for both data values, a losing output's dip during regeneration, DOUT's hold through precharge, accesses with RE low, changes of SEL0 and coupling on its run, power-up, the balance of the loads on OUT0 and OUT1 (0.9 mV of trip), and the bitline budget with the latch's gates (6.5 to 6.8 fF).

@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------
 
 source layout/bitcell.tcl
-source layout/asa.tcl
 source layout/rblpre.tcl
+source layout/asa.tcl
 source layout/latchrow.tcl
 source layout/wdrv.tcl
 
