@@ -263,8 +263,11 @@ proc column_ports {rows whole} {
     }
     foreach sector {0 1} {
         for {set local 0} {$local < $rows} {incr local} {
-            set name [expr {$whole ? 64 * $sector + $local : "$sector$local"}]
-            column_row_pins $sector $local $name
+            if {$whole} {
+                column_row_pins $sector $local [expr {64 * $sector + $local}]
+            } else {
+                column_row_pins $sector $local $sector$local
+            }
         }
     }
     if {$whole} {
