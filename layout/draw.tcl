@@ -41,3 +41,28 @@ proc draw_fet {model name w x y} {
     select clear
     flatten -doinplace $name
 }
+
+proc draw_via3 {x y} {
+    draw_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    draw_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    draw_rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# li to metal1, the metal1 pad long along x (h) or y (v)
+proc draw_mcon {x y {dir h}} {
+    if {$dir eq "h"} {set ex 0.145; set ey 0.115} else {set ex 0.115; set ey 0.145}
+    draw_rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    draw_rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+}
+
+# Poly contact with its pad and li, both long along x (h) or y (v)
+proc draw_pcont {x y {dir v}} {
+    if {$dir eq "h"} {set ex 0.165; set ey 0.135} else {set ex 0.135; set ey 0.165}
+    draw_rect poly     [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    draw_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$dir eq "h"} {
+        draw_rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        draw_rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
+}

@@ -2,187 +2,281 @@
 # rblpre.tcl  read bitline precharge, equaliser and keepers
 # -----------------------------------------------------------------------------
 
-source layout/draw.tcl
-
 namespace eval rblpre {
-    variable width  3.3
-    variable height 6.0
-    variable centre 3.0
+    variable width $bitcell::width
 
-    # device columns
-    variable pre    1.2
-    variable keeper 2.3
-    variable gate   0.6
-    variable tie    2.835
+    # bitline tracks, as in the latch's input strip
+    variable xout $bitcell::rbl
+    variable xin  [expr {$xout - 0.84}]
+    variable xmid [expr {$xout - 0.42}]
 
-    # metal2 bitline, rails from the centre line
-    variable rbl    1.75
-    variable vss    0.77
-    variable vdd    1.85
+    # Precharge column under the outer track, from the centre line out:
+    # equaliser gate, bitline contact, precharge gate, VDD contact. The column
+    # is 0.84 wide for the precharge devices and narrows to 0.42 around the
+    # equaliser.
+    variable xcol  [expr {$xout - 0.17}]
+    variable vbl   0.275
+    variable vpre  0.415
+    variable vvdd  0.705
+    variable vend  0.85
+
+    # keeper rows, gates along y from the bitline contact on the outer track
+    variable krow0 1.12
+    variable kgate {0.5 0.5 0.5}
+    variable kgap  0.25
+
+    # PCH_B and VSS reach metal3 in the one column clear of both metal2
+    # tracks and bitlines; VDD does so right of the outer track. Each via2
+    # sits 0.01 off its via1, inward, which keeps its wider metal2 pad clear
+    # of the latch's last track and of the next column's first.
+    variable xvia  3.19
+    variable xvia2 3.20
+    variable xvdd  4.745
+
+    variable xtap  1.0
+    variable vpch  0.33
+    variable vrail 0.97
+
+    variable half   2.06
+    variable height [expr {2 * $half}]
 }
 
 # =============================================================================
 # Drawing helpers
 # =============================================================================
 
-proc rblpre_mcon {x y} {
-    draw_rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    draw_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+proc rblpre::rect {layer x0 y0 x1 y1} {
+    draw_rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
 }
 
-# li (or metal1) to metal3 on one spot
-proc rblpre_stack {x y {from li}} {
-    if {$from eq "li"} {rblpre_mcon $x $y}
-    draw_via1 $x $y
-    draw_via2 $x $y
+proc rblpre::square {layer x y half} {
+    rblpre::rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc rblpre_polycont {x y} {
-    draw_rect poly     [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    draw_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    draw_rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+# y of a distance v above the centre line
+proc rblpre::y {v} {
+    return [expr {$::rblpre::half + $v}]
 }
 
-# Places a generated pfet turned so that its gate runs along x, centred on
-# (x, y), and flattens it into the cell.
-proc rblpre_fet {name w x y} {
-    set far 400.0
-    box ${far}um ${far}um ${far}um ${far}um
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l 0.15 nf 1 guard 0 \
-        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    rotate 90
-    select cell $name
-    set cell [box values]
-    box ${far}um ${far}um [expr {$far + 5}]um [expr {$far + 5}]um
-    select area pmos
-    set gate [select bbox]
-    set dx [expr {round($x * 200) - ([lindex $gate 0] + [lindex $gate 2]) / 2}]
-    set dy [expr {round($y * 200) - ([lindex $gate 1] + [lindex $gate 3]) / 2}]
-    select cell $name
-    move to [expr {[lindex $cell 0] + $dx}] [expr {[lindex $cell 1] + $dy}]
-    select clear
-    flatten -doinplace $name
+# via1 with both pads long along y
+proc rblpre::via1 {x y} {
+    rblpre::square via1 $x $y 0.13
+    rblpre::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rblpre::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# Three l = 0.5 gates in series from VDD (far end) to the bitline (near
-# end). The generator contacts every diffusion, so the stack is painted to
-# leave K*A and K*B uncontacted at poly spacing as the netlist books them.
-# side is -1 below the centre line and +1 above it.
-proc rblpre_keeper {side} {
-    namespace upvar rblpre centre yc keeper xk tie xs
-    set near [expr {$yc + $side * 0.135}]
-    set far  [expr {$yc + $side * 2.625}]
-    draw_rect pdiff [expr {$xk - 0.21}] [expr {min($near, $far)}] [expr {$xk + 0.21}] [expr {max($near, $far)}]
-    foreach offset {0.42 1.13 1.84} {
-        set y0 [expr {$yc + $side * $offset}]
-        set y1 [expr {$yc + $side * ($offset + 0.5)}]
-        set lo [expr {min($y0, $y1)}]
-        set hi [expr {max($y0, $y1)}]
-        draw_rect poly [expr {$xk - 0.34}] $lo [expr {$xk + 0.49}] $hi
-        draw_rect pmos [expr {$xk - 0.21}] $lo [expr {$xk + 0.21}] $hi
+# via2 with a metal3 pad no wider than a rail needs
+proc rblpre::via2 {x y} {
+    rblpre::square via2 $x $y 0.14
+    rblpre::rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rblpre::square metal3 $x $y 0.165
+}
+
+# li up to metal3 on one spot; the via2 may sit off the via1 by dx
+proc rblpre::stack {x y {dx 0}} {
+    rblpre::square mcon $x $y 0.085
+    rblpre::via1 $x $y
+    rblpre::via2 [expr {$x + $dx}] $y
+}
+
+# diffusion contacts along x (row) or y (column), with their li
+proc rblpre::contacts {type dir c a0 a1} {
+    set n [expr {max(1, int(($a1 - $a0 - 0.12 + 0.17) / 0.34 + 1e-6))}]
+    set first [expr {($a0 + $a1) / 2 - ($n - 1) * 0.17}]
+    set last [expr {$first + 0.34 * ($n - 1)}]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [expr {$first + 0.34 * $i}]
+        if {$dir eq "row"} {rblpre::square $type $a $c 0.085} else {rblpre::square $type $c $a 0.085}
     }
-    set y0 [expr {$yc + $side * 0.42}]
-    set y1 [expr {$yc + $side * 2.34}]
-    draw_rect poly [expr {$xk + 0.34}] [expr {min($y0, $y1)}] [expr {$xk + 0.49}] [expr {max($y0, $y1)}]
-    foreach offset {0.28 2.48} {
-        set y [expr {$yc + $side * $offset}]
-        draw_rect pdiffc [expr {$xk - 0.085}] [expr {$y - 0.085}] [expr {$xk + 0.085}] [expr {$y + 0.085}]
-        draw_rect locali [expr {$xk - 0.085}] [expr {$y - 0.165}] [expr {$xk + 0.085}] [expr {$y + 0.165}]
+    if {$dir eq "row"} {
+        rblpre::rect locali [expr {$first - 0.165}] [expr {$c - 0.085}] [expr {$last + 0.165}] [expr {$c + 0.085}]
+    } else {
+        rblpre::rect locali [expr {$c - 0.085}] [expr {$first - 0.165}] [expr {$c + 0.085}] [expr {$last + 0.165}]
+    }
+}
+
+# =============================================================================
+# Precharge column
+# =============================================================================
+# The three PCH_B gates meet in a bar left of the column, and the equaliser's
+# gate runs on to the pad. side -1 is the RBL0 half, below the centre line.
+proc rblpre::column {} {
+    namespace upvar ::rblpre xcol xc vbl vbl vpre vpre vvdd vvdd vend vend xvia xvia xvdd xvdd xin xin
+
+    set w0 [expr {$xc - 0.42}]
+    set w1 [expr {$xc + 0.42}]
+    set n0 [expr {$xc - 0.21}]
+    set n1 [expr {$xc + 0.21}]
+    set vw [expr {$vpre - 0.265}]
+    foreach side {-1 1} {
+        rblpre::rect pdiff $w0 [rblpre::y [expr {$side * $vw}]] $w1 [rblpre::y [expr {$side * $vend}]]
+    }
+    rblpre::rect pdiff $n0 [rblpre::y -$vw] $n1 [rblpre::y $vw]
+
+    # rows: bitline contacts and VDD contacts
+    foreach side {-1 1} {
+        rblpre::contacts pdiffc row [rblpre::y [expr {$side * $vbl}]] $w0 $w1
+        set yv [rblpre::y [expr {$side * $vvdd}]]
+        set yr [rblpre::y [expr {$side * $::rblpre::vrail}]]
+        rblpre::contacts pdiffc row $yv $w0 $w1
+        rblpre::rect locali $w0 [expr {$yv - 0.085}] [expr {$xvdd + 0.085}] [expr {$yv + 0.085}]
+        rblpre::rect locali [expr {$xvdd - 0.085}] $yv [expr {$xvdd + 0.085}] $yr
+        rblpre::stack $xvdd $yr -0.01
     }
 
-    # gates to VSS, contacted beside the middle of the gate nearest the
-    # bitline so that the pad leaves no poly notch
-    rblpre_polycont $xs [expr {$yc + $side * 0.67}]
+    # gates, bar and pad
+    set xb [expr {$w0 - 0.075 - 0.15}]
+    foreach side {-1 1} {
+        set v [expr {$side * ($vpre + 0.075)}]
+        rblpre::rect poly $xb [rblpre::y [expr {$v - 0.075}]] [expr {$w1 + 0.13}] [rblpre::y [expr {$v + 0.075}]]
+    }
+    rblpre::rect poly $xb [rblpre::y [expr {-$vpre - 0.15}]] [expr {$xb + 0.15}] [rblpre::y [expr {$vpre + 0.15}]]
+    rblpre::rect poly $xvia [rblpre::y -0.075] [expr {$n1 + 0.13}] [rblpre::y 0.075]
+    draw_pcont $xvia [rblpre::y 0] v
+    draw_mcon $xvia [rblpre::y 0] v
+    set vp $::rblpre::vpch
+    rblpre::rect metal1 [expr {$xvia - 0.13}] [rblpre::y 0] [expr {$xvia + 0.13}] [rblpre::y $vp]
+    rblpre::via1 $xvia [rblpre::y $vp]
+    rblpre::via2 $::rblpre::xvia2 [rblpre::y $vp]
+}
+
+# =============================================================================
+# Keepers
+# =============================================================================
+# Three l = 0.5 gates in series from the bitline contact under the outer
+# track to VDD at the left. The nodes between them are left uncontacted, as
+# the netlist books them. The gates meet in a bar on the far side, tied to
+# VSS at its left end, and the VDD end joins the column's VDD row on li.
+proc rblpre::keeper {side} {
+    namespace upvar ::rblpre xout xout krow0 krow0 kgate kgate kgap gap xvia xvia \
+        xcol xc vvdd vvdd
+    set v0 [expr {$side * $krow0}]
+    set v1 [expr {$side * ($krow0 + 0.42)}]
+    set vk [expr {($v0 + $v1) / 2}]
+
+    set x1 [expr {$xout - 0.14}]
+    set gates {}
+    foreach l $kgate {
+        set x0 [expr {$x1 - $l}]
+        lappend gates $x0 $x1
+        set x1 [expr {$x0 - $gap}]
+    }
+    set xv [expr {$x1 + $gap - 0.14}]
+    rblpre::rect pdiff [expr {$xv - 0.145}] [rblpre::y $v0] [expr {$xout + 0.145}] [rblpre::y $v1]
+    rblpre::contacts pdiffc col $xout [rblpre::y $v0] [rblpre::y $v1]
+    rblpre::contacts pdiffc col $xv [rblpre::y $v0] [rblpre::y $v1]
+    draw_mcon $xout [rblpre::y $vk] v
+
+    # gates, bar and VSS
+    set vb [expr {$v1 + $side * (0.13 + 0.075)}]
+    foreach {x0 x1} $gates {
+        rblpre::rect poly $x0 [rblpre::y [expr {$v0 - $side * 0.13}]] $x1 [rblpre::y [expr {$vb + $side * 0.075}]]
+    }
+    set xp [expr {$xv - 0.145 - 0.235 - 0.085}]
+    rblpre::rect poly $xp [rblpre::y [expr {$vb - 0.075}]] [lindex $gates 1] [rblpre::y [expr {$vb + 0.075}]]
+    draw_pcont $xp [rblpre::y $vb] v
+    draw_mcon $xp [rblpre::y $vb] h
+    rblpre::rect metal1 [expr {$xp - 0.145}] [rblpre::y [expr {$vb - 0.115}]] $xvia [rblpre::y [expr {$vb + 0.115}]]
+    rblpre::via1 $xvia [rblpre::y $vb]
+    rblpre::via2 $::rblpre::xvia2 [rblpre::y $vb]
+    set ::rblpre::vss($side) $vb
+
+    # VDD end to the column's VDD row
+    set vv [expr {$side * $vvdd}]
+    rblpre::rect locali [expr {$xv - 0.085}] [rblpre::y $vk] [expr {$xv + 0.085}] [rblpre::y $vv]
+    rblpre::rect locali [expr {$::rblpre::xtap - 0.085}] [rblpre::y [expr {$vv - 0.085}]] [expr {$xc - 0.42}] [rblpre::y [expr {$vv + 0.085}]]
+    set ::rblpre::kcontact($side) $vk
+}
+
+# =============================================================================
+# Bitlines
+# =============================================================================
+# Below the centre line RBL1 is the inner track and RBL0 the outer one, as
+# in the lower half of the input strip; above it they exchange. RBL0 crosses
+# on metal1 just above its equaliser contact, and RBL1 climbs past it on
+# metal2 in the gap between the tracks, so that the two meet only at one
+# crossing and never side by side on one layer.
+proc rblpre::bitlines {} {
+    namespace upvar ::rblpre xin xin xout xout xmid xmid vbl vbl height h
+
+    set va -0.15
+    set vb [expr {$va - 0.415}]
+    set vc [expr {$va + 0.415}]
+
+    # RBL0: outer track up past its contact, across on metal1, inner track up
+    draw_rect metal1 [expr {$xout - 0.07}] 0 [expr {$xout + 0.07}] [rblpre::y $va]
+    draw_mcon $xout [rblpre::y -$vbl] v
+    rblpre::rect metal1 [expr {$xin - 0.07}] [rblpre::y [expr {$va - 0.115}]] [expr {$xout + 0.07}] [rblpre::y [expr {$va + 0.115}]]
+    draw_rect metal1 [expr {$xin - 0.07}] [rblpre::y $va] [expr {$xin + 0.07}] $h
+
+    # RBL1: inner track up, over the crossing on metal2, outer track up
+    draw_rect metal1 [expr {$xin - 0.07}] 0 [expr {$xin + 0.07}] [rblpre::y $vb]
+    rblpre::via1 $xin [rblpre::y $vb]
+    rblpre::rect metal2 $xin [rblpre::y [expr {$vb - 0.07}]] [expr {$xmid + 0.07}] [rblpre::y [expr {$vb + 0.07}]]
+    rblpre::rect metal2 [expr {$xmid - 0.07}] [rblpre::y $vb] [expr {$xmid + 0.07}] [rblpre::y $vc]
+    rblpre::rect metal2 [expr {$xmid - 0.07}] [rblpre::y [expr {$vc - 0.07}]] $xout [rblpre::y [expr {$vc + 0.07}]]
+    rblpre::via1 $xout [rblpre::y $vc]
+    draw_mcon $xout [rblpre::y $vbl] v
+    draw_rect metal1 [expr {$xout - 0.07}] [rblpre::y $vc] [expr {$xout + 0.07}] $h
+    set vj1 [expr {$va - 0.115 - 0.14 + 0.255}]
+    set vk1 [expr {$va + 0.115 + 0.14 - 0.255}]
+
+    # shield between the tracks, tied to both VSS rails
+    set lo [expr {$vj1 - 0.115 - 0.14}]
+    set hi [expr {$vk1 + 0.115 + 0.14}]
+    draw_rect metal1 [expr {$xmid - 0.07}] 0 [expr {$xmid + 0.07}] [rblpre::y $lo]
+    draw_rect metal1 [expr {$xmid - 0.07}] [rblpre::y $hi] [expr {$xmid + 0.07}] $h
+    foreach side {-1 1} {
+        rblpre::via1 $xmid [rblpre::y $::rblpre::vss($side)]
+        rblpre::via2 $xmid [rblpre::y $::rblpre::vss($side)]
+    }
 }
 
 # =============================================================================
 # rblpre
 # =============================================================================
 
-proc rblpre_draw {} {
-    namespace upvar rblpre width W height H centre yc pre xa keeper xk gate xp \
-        tie xs rbl xb vss dvss vdd dvdd
+proc rblpre::draw {} {
+    namespace upvar ::rblpre width W height h krow0 krow0
 
     load rblpre -force
     snap internal
 
-    # equaliser on the centre line, precharge devices 1 um either side
-    rblpre_fet xeq   0.42 $xa $yc
-    rblpre_fet xpre0 0.84 $xa [expr {$yc - 1.0}]
-    rblpre_fet xpre1 0.84 $xa [expr {$yc + 1.0}]
-    rblpre_keeper -1
-    rblpre_keeper 1
-    draw_rect nwell [expr {$xa - 0.75}] [expr {$yc - 2.805}] [expr {$xk + 0.39}] [expr {$yc + 2.805}]
+    rblpre::column
+    rblpre::keeper -1
+    rblpre::keeper 1
+    rblpre::bitlines
+    draw_rect nwell 0 [rblpre::y [expr {-$krow0 - 0.42 - 0.18}]] $W [rblpre::y [expr {$krow0 + 0.42 + 0.18}]]
 
-    # PCH_B spine
-    draw_rect poly [expr {$xp - 0.1}] [expr {$yc - 1.075}] [expr {$xp + 0.05}] [expr {$yc + 1.075}]
-    foreach y [list [expr {$yc - 1.0}] $yc [expr {$yc + 1.0}]] end {0.54 0.33 0.54} {
-        draw_rect poly [expr {$xp - 0.1}] [expr {$y - 0.075}] [expr {$xa - $end}] [expr {$y + 0.075}]
-    }
-    rblpre_polycont $xp $yc
-    rblpre_stack $xp $yc
-    draw_rect metal3 0 [expr {$yc - 0.165}] [expr {$xp + 0.19}] [expr {$yc + 0.165}]
-    box 0um [expr {$yc - 0.165}]um 0.3um [expr {$yc + 0.165}]um
-    label PCH_B c metal3
+    # well tap, joined to both VDD rows on li
+    set xt $::rblpre::xtap
+    rblpre::rect nsubdiff [expr {$xt - 0.205}] [rblpre::y -0.205] [expr {$xt + 0.205}] [rblpre::y 0.205]
+    rblpre::square nsubdiffcont $xt [rblpre::y 0] 0.085
+    rblpre::rect locali [expr {$xt - 0.085}] [rblpre::y -$::rblpre::vvdd] [expr {$xt + 0.085}] [rblpre::y $::rblpre::vvdd]
 
-    foreach side {-1 1} name {RBL0 RBL1} {
-        # bitline: equaliser, precharge drain and keeper joined on li
-        set ye [expr {$yc + $side * 0.22}]
-        set yd [expr {$yc + $side * 0.78}]
-        set yk [expr {$yc + $side * 0.28}]
-        draw_rect locali [expr {$xa - 0.085}] [expr {min($ye, $yd)}] [expr {$xa + 0.085}] [expr {max($ye, $yd)}]
-        draw_rect locali $xa [expr {$yk - 0.085}] $xk [expr {$yk + 0.085}]
-        rblpre_mcon $xb $yk
-        draw_via1 $xb $yk
-        if {$side < 0} {
-            draw_rect metal2 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] $yk
-            draw_rect metal2 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] 0.3
-        } else {
-            draw_rect metal2 [expr {$xb - 0.15}] $yk [expr {$xb + 0.15}] $H
-            draw_rect metal2 [expr {$xb - 0.15}] [expr {$H - 0.3}] [expr {$xb + 0.15}] $H
-        }
-        label $name c metal2
-
-        # supplies
-        set yv [expr {$yc + $side * $dvdd}]
-        set ys [expr {$yc + $side * $dvss}]
-        set yt [expr {$yc + $side * 0.67}]
-        set yp [expr {$yc + $side * 1.22}]
-        set yf [expr {$yc + $side * 2.48}]
-        draw_rect nsubdiff     [expr {$xa - 0.205}] [expr {$yv - 0.145}] [expr {$xa + 0.205}] [expr {$yv + 0.145}]
-        draw_rect nsubdiffcont [expr {$xa - 0.085}] [expr {$yv - 0.085}] [expr {$xa + 0.085}] [expr {$yv + 0.085}]
-        draw_rect locali       [expr {$xa - 0.085}] [expr {$yv - 0.165}] [expr {$xa + 0.085}] [expr {$yv + 0.165}]
-        rblpre_mcon $xa $yp
-        rblpre_stack $xa $yv
-        draw_rect metal1 [expr {$xa - 0.145}] [expr {min($yp, $yv)}] [expr {$xa + 0.145}] [expr {max($yp, $yv)}]
-        rblpre_mcon $xk $yf
-        rblpre_stack $xk $yv m1
-        draw_rect metal1 [expr {$xk - 0.145}] [expr {min($yf, $yv)}] [expr {$xk + 0.145}] [expr {max($yf, $yv)}]
-        rblpre_stack $xs $yt
-        foreach {net y} [list VDD $yv VSS $ys] {
-            draw_rect metal3 0 [expr {$y - 0.3}] $W [expr {$y + 0.3}]
-            label $net c metal3
-        }
+    # rails and PCH_B across the cell
+    set ::rblpre::lines {}
+    foreach {net v} [list VSS $::rblpre::vss(-1) VDD -$::rblpre::vrail PCH_B $::rblpre::vpch \
+                          VDD $::rblpre::vrail VSS $::rblpre::vss(1)] {
+        set y [rblpre::y $v]
+        draw_rect metal3 0 [expr {$y - 0.17}] $W [expr {$y + 0.17}]
+        box 0um [expr {$y - 0.17}]um 0.3um [expr {$y + 0.17}]um
+        label $net c metal3
+        lappend ::rblpre::lines $net $y
     }
 
-    # substrate tap between the VSS contacts
-    set xt [expr {$xs + 0.14}]
-    draw_rect psubdiff     [expr {$xt - 0.145}] [expr {$yc - 0.205}] [expr {$xt + 0.145}] [expr {$yc + 0.205}]
-    draw_rect psubdiffcont [expr {$xt - 0.085}] [expr {$yc - 0.085}] [expr {$xt + 0.085}] [expr {$yc + 0.085}]
-    draw_rect locali       [expr {$xt - 0.085}] [expr {$yc - 0.165}] [expr {$xt + 0.085}] [expr {$yc + 0.165}]
-    rblpre_mcon $xt $yc
-    draw_rect metal1 [expr {$xs - 0.18}] [expr {$yc - 0.13}] [expr {$xt + 0.145}] [expr {$yc + 0.13}]
-    draw_via1 $xs $yc
-
-    # the two halves' supplies joined on metal2
-    draw_rect metal2 [expr {$xa - 0.15}] [expr {$yc - $dvdd}] [expr {$xa + 0.15}] [expr {$yc + $dvdd}]
-    draw_rect metal2 [expr {$xs - 0.15}] [expr {$yc - 0.67}] [expr {$xs + 0.15}] [expr {$yc + 0.67}]
+    # bitline ports on the tracks at the edges
+    foreach {net x y0} [list RBL0 $::rblpre::xout 0 RBL1 $::rblpre::xin 0 \
+                             RBL0 $::rblpre::xin [expr {$h - 0.3}] RBL1 $::rblpre::xout [expr {$h - 0.3}]] {
+        box [expr {$x - 0.07}]um ${y0}um [expr {$x + 0.07}]um [expr {$y0 + 0.3}]um
+        label $net c metal1
+    }
 }
 
 # Snap and units are the caller's, so both are put back afterwards.
 set rblpre::units [units]
 set rblpre::snap  [snap]
-rblpre_draw
+rblpre::draw
 snap $rblpre::snap
 units $rblpre::units
