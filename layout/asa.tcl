@@ -897,6 +897,24 @@ proc asa::balance {} {
         }
     }
 
+    # Each via pad of a twin track gets a bare metal2 pad at the mirrored
+    # place, so the tracks beside them see the same widths.
+    foreach {a b} {SAEL SAELR OUT0 OUT1} {
+        foreach {n t} [list $a $b $b $a] {
+            foreach {x y} $::asa::taps($n) {
+                set ym [expr {2 * $yc - $y}]
+                set have 0
+                foreach {xt yt} $::asa::taps($t) {
+                    if {abs($yt - $ym) < 0.1} {set have 1}
+                }
+                if {!$have} {
+                    set xm [asa::tnet $t]
+                    asa::rect metal2 [expr {$xm - 0.13}] [expr {$ym - 0.16}] [expr {$xm + 0.13}] [expr {$ym + 0.16}]
+                }
+            }
+        }
+    }
+
     set stubs {}
     foreach n [array names ::asa::local] {
         lassign $::asa::span($n) x y0 y1
@@ -910,7 +928,7 @@ proc asa::balance {} {
     }
     set top [expr {$yc + 0.3}]
     foreach n {OUT0 OUT1 SAEL SAELR} {
-        set top [expr {max($top, [lindex $::asa::span($n) 2] + 0.3)}]
+        set top [expr {max($top, [lindex $::asa::span($n) 2] + 0.5)}]
     }
     set xs {}
     foreach {x a b} $stubs {

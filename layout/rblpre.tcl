@@ -34,6 +34,10 @@ namespace eval rblpre {
     variable xvdd  4.745
 
     variable xtap  1.0
+    variable xsub0 0.3
+    variable xsub1 1.3
+    variable xwell 1.6
+    variable vwell 1.1
     variable vpch  0.33
     variable vrail 0.97
 
@@ -177,10 +181,17 @@ proc rblpre::keeper {side} {
     rblpre::rect poly $xp [rblpre::y [expr {$vb - 0.075}]] [lindex $gates 1] [rblpre::y [expr {$vb + 0.075}]]
     draw_pcont $xp [rblpre::y $vb] v
     draw_mcon $xp [rblpre::y $vb] h
-    rblpre::rect metal1 [expr {$xp - 0.145}] [rblpre::y [expr {$vb - 0.115}]] $xvia [rblpre::y [expr {$vb + 0.115}]]
+    rblpre::rect metal1 [expr {$::rblpre::xsub0 + 0.2}] [rblpre::y [expr {$vb - 0.115}]] $xvia [rblpre::y [expr {$vb + 0.115}]]
     rblpre::via1 $xvia [rblpre::y $vb]
     rblpre::via2 $::rblpre::xvia2 [rblpre::y $vb]
     set ::rblpre::vss($side) $vb
+
+    # substrate tap under the VSS bar, beside the narrow end of the well
+    set x0 $::rblpre::xsub0
+    set x1 $::rblpre::xsub1
+    rblpre::rect psubdiff $x0 [rblpre::y [expr {$vb - 0.19}]] $x1 [rblpre::y [expr {$vb + 0.19}]]
+    rblpre::contacts psubdiffcont row [rblpre::y $vb] [expr {$x0 + 0.05}] [expr {$x1 - 0.05}]
+    rblpre::square mcon [expr {($x0 + $x1) / 2}] [rblpre::y $vb] 0.085
 
     # VDD end to the column's VDD row
     set vv [expr {$side * $vvdd}]
@@ -247,7 +258,10 @@ proc rblpre::draw {} {
     rblpre::keeper -1
     rblpre::keeper 1
     rblpre::bitlines
-    draw_rect nwell 0 [rblpre::y [expr {-$krow0 - 0.42 - 0.18}]] $W [rblpre::y [expr {$krow0 + 0.42 + 0.18}]]
+    # The well narrows left of the keepers, to leave room for the substrate
+    # taps at the cell's edges.
+    draw_rect nwell $::rblpre::xwell [rblpre::y [expr {-$krow0 - 0.42 - 0.18}]] $W [rblpre::y [expr {$krow0 + 0.42 + 0.18}]]
+    draw_rect nwell 0 [rblpre::y -$::rblpre::vwell] $W [rblpre::y $::rblpre::vwell]
 
     # well tap, joined to both VDD rows on li
     set xt $::rblpre::xtap
