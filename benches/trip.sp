@@ -114,9 +114,9 @@ XP1   rbl1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 * The transient pauses 1.3 ns into each cycle, after DOUT of the last read
 * has settled and before the next pull. Each read takes the differential at
 * SAE (10% of VDD at the latch pin). The first target is the nominal trip
-* of the extracted compacted latch, fitted over supply and temperature to
-* both sectors at the five corners for S2 (within 10 mV, the split between
-* fs_hot and sf_hot) and scaled for S1 and S3. The search then steps out by 6.5 mV, twice, then by doubling
+* of the extracted latch at pitch, fitted over supply and temperature to
+* both sectors at the five corners for S2 (within 7 mV at ff_hot and 5 mV
+* between fs_hot and sf_hot) and scaled for S1 and S3. The search then steps out by 6.5 mV, twice, then by doubling
 * steps, until DOUT differs, then halves the bracket in source voltage until
 * it spans 2 mV of differential. dv(VSRC) is near linear, so outside the bracket each
 * target is reached through the local slope, scaled after the first read to
@@ -137,7 +137,7 @@ let res     = 0.002
 let step    = 0.0065
 let steps   = 0
 let vsmax   = vdd
-let guess   = 0.284 + 0.319*(vdd - 1.8) + 0.349e-3*(celsius - 27)
+let guess   = 0.228 + 0.252*(vdd - 1.8) + 0.269e-3*(celsius - 27)
 if cskew lt 1.5
   let guess = 0.51*guess
 end

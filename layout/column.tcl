@@ -44,16 +44,18 @@ proc column_vline {layer x y0 y1 w} {
     draw_rect $layer [expr {$x - $w / 2}] [expr {min($y0, $y1)}] [expr {$x + $w / 2}] [expr {max($y0, $y1)}]
 }
 
-proc column_via3 {x y} {
+# A via3 onto a metal3 rail takes a small pad. One on a lone stack takes a
+# pad tall enough for metal3's minimum area.
+proc column_via3 {x y {half 0.165}} {
     draw_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    draw_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.35}] [expr {$x + 0.19}] [expr {$y + 0.35}]
+    draw_rect metal3 [expr {$x - 0.19}] [expr {$y - $half}] [expr {$x + 0.19}] [expr {$y + $half}]
     draw_rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 }
 
 # metal2 supply track up to metal4
 proc column_stack {x y} {
     draw_via2 $x $y
-    column_via3 $x $y
+    column_via3 $x $y 0.35
 }
 
 # control line and supply rails of the latch row, in the column
@@ -224,10 +226,6 @@ proc column_body {rows whole} {
         column_vline metal4 $x $bottom $column::top $ws
     }
     foreach sector {0 1} { column_sector_straps $sector $rows }
-    foreach y [list [expr {$low0 + $gap / 2}] [expr {$top1 + $gap / 2}]] {
-        column_stack $bitcell::vss $y
-        column_stack $bitcell::vdd $y
-    }
     foreach {net x} [list VDD $bitcell::vdd VSS $bitcell::vss] {
         foreach y [column_rails $net] { column_via3 $x $y }
         if {$whole} {
