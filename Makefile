@@ -9,10 +9,10 @@ SKEW    ?= 2
 SAMPLES ?= 50
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-RUN_GB  ?= 3.2
-# A whole-macro run peaks at 2.88 GB (pattern, power, decode and the model's
-# macro run, measured with GNU time), so the runs at once are bounded by the
-# free memory at 3.2 GB a run as well as by the cores: 7 on this 23 GB machine.
+RUN_GB  ?= 3.6
+# A whole-macro run with the extracted column holds 3.33 GB (pattern at tt,
+# read by ps), so the runs at once are bounded by the free memory at 3.6 GB
+# a run as well as by the cores: 6 on this 23 GB machine.
 ifndef JOBS
 JOBS    := $(shell awk -v cores=$$(nproc) -v size=$(RUN_GB) '/^MemAvailable/ { jobs = int($$2 / 1048576 / size); \
              if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
