@@ -176,3 +176,10 @@ def test_where_of_benches_with_no_corner():
     assert "ss_cold" in lines[2]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.characteristics(table, {"bench": "logic.failures"})
+
+
+def test_generated_file_opens_with_its_title():
+    template = ".. \n   Template of the datasheet.\n\n=====\nTitle\n=====\n\n@run@\n"
+    text = datasheet.fill(template, {"run": "a run"})
+    assert text.startswith("=====\nTitle\n")
+    assert "Template" not in text and "a run" in text

@@ -19,9 +19,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot", "sf_hot"]
 SAMPLES = 50
 LEVEL = 0.95
 CONFIGS = ["signoff/oshskewread.limits.toml", "signoff/oshskewread.toml"]
-SLICE = "schematic, extracted slice"
-NETLIST = {"pattern": SLICE, "pattern200": SLICE, "trip": SLICE, "read": SLICE, "power": SLICE,
-           "rblcap": SLICE, "model": "model and " + SLICE, "decode": "schematic",
+COLUMN = "extracted column, schematic row path"
+NETLIST = {"pattern": COLUMN, "pattern200": COLUMN, "trip": "extracted slice, rest of the bitline from the column",
+           "read": "three extracted columns, schematic row path", "power": COLUMN, "rblcap": "extracted column",
+           "model": "model and " + COLUMN, "decode": "schematic row path, loads from the extracted column",
            "logic": "RTL and model", "flow": "routed controller"}
 # Figures of benches that simulate no sign-off corner: the run files them under tt.
 WHERE = {"logic.failures": "no corner, run once", "logic.unknown_outputs": "no corner, run once",
@@ -310,8 +311,13 @@ def run_line(run, verdict):
 # =============================================================================
 
 def fill(template, blocks):
+    """The template with its markers filled, and its own opening comment left out."""
+    lines = template.splitlines()
+    if lines and lines[0].strip() == "..":
+        end = next((index for index, line in enumerate(lines) if not line.strip()), len(lines))
+        lines = lines[end + 1:]
     out = []
-    for line in template.splitlines():
+    for line in lines:
         match = MARKER.match(line.strip())
         if match:
             name = match.group(1)

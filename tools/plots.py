@@ -115,14 +115,15 @@ def plot_read(run, out, plt):
     if len(starts) < 2:
         raise DatasheetError("the read bench at ss_cold shows fewer than two sense enables")
     figure_, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    panels = (("read-0, sector 0 selected", starts[0], "v(rbl0a)", "v(rbl1a)"),
-              ("read-1, sector 1 selected", starts[1], "v(rbl1a)", "v(rbl0a)"))
+    # the middle column of the three, with both its neighbours reading the opposite
+    panels = (("read-0, sector 0 selected", starts[0], "v(rbl0b)", "v(rbl1b)"),
+              ("read-1, sector 1 selected", starts[1], "v(rbl1b)", "v(rbl0b)"))
     for axis, (title, start, selected, reference) in zip(axes, panels):
         window = (time > start - 3.0) & (time < start + 2.5)
         axis.plot(time[window], data[reference][window], label="reference RBL")
         axis.plot(time[window], data[selected][window], label="selected RBL")
         axis.plot(time[window], sae[window], label="SAE", linestyle="--")
-        axis.plot(time[window], data["v(douta)"][window], label="DOUT", linestyle=":")
+        axis.plot(time[window], data["v(doutb)"][window], label="DOUT", linestyle=":")
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time (ns)")
     axes[0].set_ylabel("V")
