@@ -110,6 +110,21 @@ Each entry below is a failure met while building the first cut, with its cause a
    * - CI took 35.5 minutes on 8 cores against 30 (rehearsal of 2026-12-22). The five pattern runs take 16 to 17 minutes each, and pattern200 (10 minutes) starts last, after every trip, read, power, model, logic and flow run, because runs start in the order of the specification's rows.
      - -j was bounded at 6 by a 3.6 GB a run memory bound, above the 2.88 GB that a whole-macro run peaks at. Larger steps with a tighter truncation tolerance were no quicker: at ss_cold, 0.5 ns with xtrtol 1, 0.2 ns with 2 and 100 ps with 3 ran 56%, 26% and 16% longer than 50 ps with 7, and the 50 ps step reads access within 16 ps of a 20 ps run (5.063 against 5.047 ns; direct ngspice runs of the CI deck).
      - The memory bound is 3.2 GB a run, so -j is 7. The next rehearsal at -j 7 took 34.0 minutes (specification rows 1862 s, faults 160 s), so CI stays above 30 minutes.
+   * - The column at pitch failed Magic's latch-up rule LU.2 on every row more than about 12 rows from a column end (179 places in a 64-row sector), though the cell, a pair and a 16-row strip were clean.
+     - The pull-up well runs unbroken the length of the column, and a tap's reach is grown around a well, never across it, so the strips left of the well saw no tap but the ones near the column ends.
+     - A substrate tap row (bittap, 0.70 um) lies every 16 rows, on the shared bottom edges after local rows 7, 23, 39 and 55. It carries the tracks and the well across and a tap butted on PD0's source strip.
+   * - A first maximum-capacitance extraction of the slice gave 30.1 fF of wire on a read bitline, against 27.3 fF when the same layout was flattened first (23.5 fF at nominal).
+     - Magic's hierarchical extraction counted the overlap of the arrays with their parent twice.
+     - layout/extract_hrhc.tcl flattens the cell first, as signoff does, and the flattened labels keep their instance path, from which tools/hrhc.py gives the schematic's names.
+   * - The first extraction of the latch at pitch gave S2 trips of 103 and 299 mV in the two sectors.
+     - OUT0 and OUT1 coupled unequally to SAEL and to the branch nodes along the strip.
+     - The latch's metal2 tracks are ordered as their own mirror image with the sides exchanged (SAEL OUT0 X0 M0B TAIL M1B X1 OUT1 SAEL), every via pad has a twin on the other side, and the upper side carries quiet stubs in place of the output rows' wiring. The trips now agree within 2 mV at tt.
+   * - The read-port fault of the first cut, the read stack drawn 0.5 um long in the schematic only, could no longer be simulated, because the column's read ports are now extracted from its layout and LVS fails on the patched schematic.
+     - A fault must stay a slip that LVS passes, and this cell has no room for a 0.5 um gate in both read devices.
+     - The circuit fault on the model is now a slipped decimal in the sector enable driver (1.2 um for 12 um), which delays every wordline and so the read-1 bitline at sense enable.
+   * - A whole-macro run with the extracted column spends about 5.5 minutes of its 18 loading the netlist before the transient starts (pattern at tt, 2026-12-23).
+     - ngspice's setup grows with the square of the number of kit device instances (1,000 inverter devices load in 8 s, 2,000 in 60 s and 4,000 in 267 s in a test deck), and the extracted column adds about 600 devices to the macro.
+     - None within the project's benches: every device of the column is needed, and signoff writes the deck's model header. The time is counted in the CI time.
 
 2. Departures from the plan
 ---------------------------
@@ -120,6 +135,15 @@ The first cut differs from the plan in the following points, each forced by a si
 - The S2 skew is three branch units against four input units, not two against eight, because the trip floor of 125 mV at ss_cold needs it. S1 is one unit and S3 four.
 - rblpre has a VSS pin for the keeper gates, which the plan's port list lacks.
 - The controller's d_cosim wrapper has two input and two output ports of at most 32 bits. The Icarus shim keeps each port in one 32-bit word, and a 36-bit port hung ngspice. d_cosim itself still sees one input vector and one output vector.
+
+The column drawn at pitch differs from the plan in these points.
+
+- The bitcell's pass gates are 0.42 um wide, not 0.55 um, because each shares its diffusion strip with its pull-down at the thin cell's pitch. The cell still flips in 0.12 ns at fs_hot with the extracted write driver and bitlines.
+- A substrate tap row of 0.70 um lies every 16 rows (section 1), so a sector is 82.2 um long rather than 64 row pitches.
+- The latch row is 85.4 um tall, with the precharge at its centre between the two halves of the input strip, so that both bitlines reach it over mirrored runs. Each bitline carries 8.9 fF of the row's wire against the 3.5 fF that the plan gave the input strip, and the two bitlines couple by 0.33 fF against 0.2 fF. The latch's schematic lists its two dummy units, which LVS does not drop.
+- SAE at the latch pin to the decision takes 0.69 ns at ss_cold in the latch's timing run against 0.45 ns in the plan. SAE's own edge (0.15 ns), the local buffer (0.21 ns) and the X nodes with their capacitors (0.14 ns) take most of it. The decision reaches DOUT in 0.35 to 0.43 ns, inside its 0.45 ns.
+- The output stacks are 4.0 um (pull-up) and 2.0 um (pull-down), the DOUT inverter 4.0 and 8.0 um and the D inverters' PMOS 1.26 um, up from the reviewed sizes, for the drawn wiring and DOUT's run.
+- The write driver's WEN device sits at VSS in each stack rather than at the output, so that its rows pass the data inverter in the column's width.
 
 3. Read access at ss_cold
 -------------------------
