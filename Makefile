@@ -9,10 +9,11 @@ SKEW    ?= 2
 SAMPLES ?= 50
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-RUN_GB  ?= 3.6
-# A whole-macro run with the extracted column holds 3.33 GB (pattern at tt,
-# read by ps), so the runs at once are bounded by the free memory at 3.6 GB
-# a run as well as by the cores: 6 on this 23 GB machine.
+RUN_GB  ?= 3.8
+# A whole-macro run with the extracted column holds up to 3.55 GiB (the read
+# bench's three-column array, GNU time), so the runs at once are bounded by
+# the free memory at 3.8 GiB a run as well as by the cores: 6 on this 23 GiB
+# machine.
 ifndef JOBS
 JOBS    := $(shell awk -v cores=$$(nproc) -v size=$(RUN_GB) '/^MemAvailable/ { jobs = int($$2 / 1048576 / size); \
              if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
@@ -61,8 +62,9 @@ $(EXTRACT) &: $(LAYOUTS) cells/column.spice cells/columns3.spice cells/slice.spi
               cells/rblpre.spice cells/wdrv.spice cells/bitcell.spice cells/rdport.spice
 	$(SIGNOFF) extract signoff/column.toml slice column columns3
 
-build/extracted/loads.spice: $(EXTRACT) tools/loads.py
+build/extracted/loads.spice: $(EXTRACT) tools/loads.py tools/sequence.py
 	$(PYTHON) -m tools.loads
+	$(PYTHON) -m tools.loads --array build/extracted/columns3.spice --array-out build/extracted/columns3_read.spice
 
 # The same column extracted in the kit's maximum-capacitance style, for the
 # bitline check that signoff's nominal extraction cannot make
@@ -70,12 +72,13 @@ HRHC := build/hrhc/column.spice build/hrhc/columns3.spice
 
 maxcap-netlists: $(HRHC)
 
-$(HRHC) &: $(LAYOUTS) layout/extract_hrhc.tcl tools/hrhc.py
+$(HRHC) &: $(LAYOUTS) layout/extract_hrhc.tcl tools/hrhc.py tools/loads.py tools/sequence.py
 	mkdir -p build/hrhc
 	for cell in column columns3; do \
 	  $(MAGIC) -T sky130A layout/extract_hrhc.tcl $$cell > build/hrhc/$$cell.log 2>&1 || { tail -n 20 build/hrhc/$$cell.log; exit 1; }; \
 	  $(PYTHON) -m tools.hrhc build/hrhc/$$cell.raw.spice cells/$$cell.spice $$cell build/hrhc/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) -m tools.loads --array build/hrhc/columns3.spice --array-out build/hrhc/columns3_read.spice
 
 # The layout plot in doc/ is committed; this remakes it.
 layout-plot: layout

@@ -168,3 +168,61 @@ def test_shares_fail_without_a_figure_or_netlist(files, tmp_path):
     (folder / "cells.spice").write_text("* no column here\n")
     with pytest.raises(ExtractionError):
         rblshares.shares(folder)
+
+
+# =============================================================================
+# Read bench array
+# =============================================================================
+
+def array_netlist(tmp_path, rows=(5, 63)):
+    """Three columns of bitcells in Magic's flat form: write core, read port and a little wire."""
+    lines = ["* columns3, extracted by Magic", ".subckt columns3 RBL0_0 RBL0_1 RBL0_2 WBL_0 WBLB_0 VDD VSS"]
+    count = 0
+
+    def device(*nodes, model="nfet"):
+        nonlocal count
+        lines.append(f"X{count} {' '.join(nodes)} sky130_fd_pr__{model}_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.7 ps=0.7")
+        count += 1
+
+    for column in range(3):
+        for row in rows:
+            cell = f"xcol{column}_xc{row}_"
+            device(f"WBL_{column}", f"WWL{row}", cell + "q", "VSS")
+            device(f"WBLB_{column}", f"WWL{row}", cell + "qb", "VSS")
+            device(cell + "q", cell + "qb", "VSS", "VSS")
+            device(cell + "qb", cell + "q", "VSS", "VSS")
+            device(cell + "q", cell + "qb", "VDD", "VDD", model="pfet")
+            device(cell + "qb", cell + "q", "VDD", "VDD", model="pfet")
+            device(f"RBL0_{column}", f"RWL{row}", cell + "xrp_mid", "VSS")
+            device(cell + "xrp_mid", cell + "q", "VSS", "VSS")
+            lines.append(f"Cq{column}{row} RBL0_1 {cell}q 0.01f")
+    lines += ["Cn RBL0_0 RBL0_1 0.8f", ".ends", ""]
+    path = tmp_path / "columns3.spice"
+    path.write_text("\n".join(lines))
+    return loads.parse(path)
+
+
+def test_cut_ties_the_outer_cells_and_keeps_the_middle_whole(tmp_path):
+    array = array_netlist(tmp_path)
+    data = {0: {5: 1, 63: 0}, 2: {5: 0, 63: 1}}
+    lines, cores = loads.neighbour_cut(array, data, reads={63})
+    text = "\n".join(lines)
+    assert cores == 2 * (6 * 2 + 1)
+    assert sum(line.startswith("X") for line in lines) == len(array.devices) - cores
+    assert "xcol1_xc5_qb" in text and "xcol0_xc5_q" not in text and "xcol2_xc63_qb" not in text
+    caps = [line.split()[1:3] for line in lines if line.startswith("C")]
+    assert caps[:2] == [["RBL0_1", "VDD"], ["RBL0_1", "VSS"]]
+    assert caps[4:6] == [["RBL0_1", "VSS"], ["RBL0_1", "VDD"]]
+    assert caps[2:4] == [["RBL0_1", "xcol1_xc5_q"], ["RBL0_1", "xcol1_xc63_q"]]
+    assert "RBL0_0 RBL0_1 0.8f" in text
+    read = [line for line in lines if " RWL63 " in line and "RBL0_0" in line]
+    assert len(read) == 1
+    storage = [line for line in lines if line.split()[1] == "xcol0_xc63_xrp_mid"]
+    assert storage and storage[0].split()[2] == "VSS"
+    assert not any(line.split()[1:2] == ["xcol0_xc5_xrp_mid"] for line in lines)
+
+
+def test_cut_fails_without_a_cell(tmp_path):
+    array = array_netlist(tmp_path)
+    with pytest.raises(ExtractionError):
+        loads.neighbour_cut(array, {0: {7: 1}}, reads={63})

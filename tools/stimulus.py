@@ -55,8 +55,12 @@ def cell_nodes(bench, column, row):
 
 
 def initial_conditions(name):
+    """.ic lines of the simulated columns' cells. The read bench's outer columns hold their data by ties
+    in their cut netlist (tools/loads.py), so only its middle column is set here."""
     lines = ["", "* stored data at time zero"]
     for column, cells in sequence.initial_cells(name).items():
+        if name == "read" and column != 1:
+            continue
         for row, bit in sorted(cells.items()):
             q, qb = cell_nodes(name, column, row)
             lines.append(f".ic v({q})={{{bit}*vdd}} v({qb})={{{1 - bit}*vdd}}")
