@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# plot.py  renders the drawn column array to a PNG
+# plot.py  renders a window of the drawn column array to a PNG
 # -----------------------------------------------------------------------------
 """klayout -zz -r layout/plot.py -rd gds=build/layout/columns3.gds -rd png=doc/column_layout.png -rd box=x0,y0,x1,y1"""
 
@@ -9,17 +9,25 @@ import pya
 
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
+# The column is some 50 times taller than wide, so the window is turned a
+# quarter, with the bitlines running left to right.
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+turned = layout.create_cell("turned")
+turned.insert(pya.CellInstArray(top.cell_index(), pya.Trans(pya.Trans.R90, 0, 0)))
+
 view = pya.LayoutView()
-view.load_layout(gds, 0)
+index = view.create_layout(True)
+view.cellview(index).layout().assign(layout)
+view.cellview(index).cell = view.cellview(index).layout().cell("turned")
 view.load_layer_props(LAYERS)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 
-# The column is some 40 times taller than wide, so the plot shows a window
-# of it, the latch row and the first rows of both sectors.
 x0, y0, x1, y1 = (float(value) for value in box.split(","))
-view.zoom_box(pya.DBox(x0, y0, x1, y1))
-width = 640
-view.save_image(png, width, int(width * (y1 - y0) / (x1 - x0)))
+view.zoom_box(pya.DBox(-y1, x0, -y0, x1))
+width = 1400
+view.save_image(png, width, int(width * (x1 - x0) / (y1 - y0)))

@@ -389,7 +389,7 @@ def write_parameters(path, params, corner):
         raise ModelCheckError(f"{', '.join(unusable)} is not finite")
     lines = [
         "# Array model parameters, written by tools/model_check.py (make model-check",
-        f"# CORNER={corner}) from the block runs at {corner} on the extracted slice.",
+        f"# CORNER={corner}) from the block runs at {corner} on the extracted column.",
         "# The tt file is kept as model/params_tt.txt, so that the logic bench can",
         "# run the model without transistors.",
         "",
