@@ -81,7 +81,8 @@ $(HRHC) &: $(LAYOUTS) layout/extract_hrhc.tcl tools/hrhc.py tools/loads.py tools
 	$(PYTHON) -m tools.loads --array build/hrhc/columns3.spice --array-out build/hrhc/columns3_read.spice
 
 # The layout plot in doc/ is committed; this remakes it.
-# The window holds the latch row and eight rows of each sector.
+# The window holds the latch row and, beside it, nine rows and a tap row of
+# each sector.
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/columns3.gds -rd png=doc/column_layout.png \
 	  -rd box=-0.5,74.0,15.4,185.0

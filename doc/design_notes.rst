@@ -109,7 +109,7 @@ Each entry below is a failure met while building the first cut, with its cause a
      - The pattern, pattern200 and model macro runs hold the step to 50 ps, which costs about a quarter more time a run.
    * - CI took 35.5 minutes on 8 cores against 30 (rehearsal of 2026-12-22). The five pattern runs take 16 to 17 minutes each, and pattern200 (10 minutes) starts last, after every trip, read, power, model, logic and flow run, because runs start in the order of the specification's rows.
      - -j was bounded at 6 by a 3.6 GB a run memory bound, above the 2.88 GB that a whole-macro run peaks at. Larger steps with a tighter truncation tolerance were no quicker: at ss_cold, 0.5 ns with xtrtol 1, 0.2 ns with 2 and 100 ps with 3 ran 56%, 26% and 16% longer than 50 ps with 7, and the 50 ps step reads access within 16 ps of a 20 ps run (5.063 against 5.047 ns; direct ngspice runs of the CI deck).
-     - The memory bound is 3.2 GB a run, so -j is 7. The next rehearsal at -j 7 took 34.0 minutes (specification rows 1862 s, faults 160 s), so CI stays above 30 minutes.
+     - The memory bound was raised to 3.2 GB a run, so -j was 7, and the next rehearsal took 34.0 minutes (specification rows 1862 s, faults 160 s). The extracted column's read bench holds 3.55 GiB, so the bound is now 3.8 GiB (-j 6), and the rehearsal of 2026-12-23 took 78.7 minutes, with each pattern run 32 to 35 minutes long six at once. CI stays above 30 minutes.
    * - The column at pitch failed Magic's latch-up rule LU.2 on every row more than about 12 rows from a column end (179 places in a 64-row sector), though the cell, a pair and a 16-row strip were clean.
      - The pull-up well runs unbroken the length of the column, and a tap's reach is grown around a well, never across it, so the strips left of the well saw no tap but the ones near the column ends.
      - A substrate tap row (bittap, 0.70 um) lies every 16 rows, on the shared bottom edges after local rows 7, 23, 39 and 55. It carries the tracks and the well across and a tap butted on PD0's source strip.
@@ -145,10 +145,12 @@ The column drawn at pitch differs from the plan in these points.
 - The output stacks are 4.0 um (pull-up) and 2.0 um (pull-down), the DOUT inverter 4.0 and 8.0 um and the D inverters' PMOS 1.26 um, up from the reviewed sizes, for the drawn wiring and DOUT's run.
 - The write driver's WEN device sits at VSS in each stack rather than at the output, so that its rows pass the data inverter in the column's width.
 
-3. Read access at ss_cold
--------------------------
+3. Read access at ss_cold on the first drawn slice
+--------------------------------------------------
 
-The table splits the time from E1 to DOUT in the read bench at ss_cold, with the extracted slice of this revision and, for comparison, with the first-cut latch layout (2026-12-22, second access, column 1 reading 0 from sector 1). Each time runs from E1 at the CLK pin (half swing) to the signal's half swing, unless noted.
+This section describes the first drawn slice (4.0 um bitcell, 65 x 37 um latch), which the column at pitch replaced; on the column at pitch the sign-off run of 2026-12-23 on commit 8594219 gives 4.40 ns of access at ss_cold, SAE at the columns 3.10 ns after E0 and a read-1 DOUT 4.39 ns after E0 in the read bench.
+
+The table splits the time from E1 to DOUT in the read bench at ss_cold, with the compacted latch of that slice (2026-12-22) and, for comparison, with its first-cut latch layout (second access, column 1 reading 0 from sector 1). Each time runs from E1 at the CLK pin (half swing) to the signal's half swing, unless noted.
 
 .. list-table::
    :header-rows: 1
@@ -189,10 +191,12 @@ The table splits the time from E1 to DOUT in the read bench at ss_cold, with the
 
 The controller's own delay (1.53 ns at 1.62 V) does not lie on this path, because SAE is gated from the clock, but it sets when the wordline rises and so how late SAE may come. The latch's drawn wiring, about 20 fF on each output and 27 fF on each X node, slows the local buffer, the decision and the output latch, which took 0.64 ns at tt on the schematic against 1.04 ns extracted.
 
-4. Rows missed on the extracted slice
--------------------------------------
+4. Rows missed on the first drawn slice
+---------------------------------------
 
-Two rows that the schematic met are missed once the drawn slice is simulated. Each was worked on three times, and both stay in the pending list with their best figure.
+This section describes the first drawn slice, which the column at pitch replaced; on the column at pitch the sign-off run of 2026-12-23 on commit 8594219 meets both rows, with 4.40 ns of access at ss_cold and a read bitline of 52.44 fF at its worst corner (55.98 fF at maximum capacitance), so neither is in the pending list.
+
+Two rows that the schematic met were missed once the drawn slice was simulated. Each was worked on three times on that slice, and both stayed in the pending list with their best figure until the column at pitch.
 
 Clock to valid output (at most 5 ns at every corner) is set by the latch's drawn wiring, which the local SAE buffer, the decision and the output latch all drive.
 
@@ -213,7 +217,7 @@ Clock to valid output (at most 5 ns at every corner) is set by the latch's drawn
      - 5.19 ns with steps of up to 0.5 ns, 5.06 ns with the 50 ps step (.ci/run rehearsals, 2026-12-22)
      - SAE to DOUT at tt 1.04 ns against 1.22 ns before and 0.64 ns on the schematic. The trip of the two sectors agrees within 3 mV.
 
-A stronger predecoder (NAND3 and line driver twice as wide) was also tried. It moved the wordline only 63 ps earlier at ss_cold and was not kept. Meeting 5 ns needs an output latch drawn as compact gates next to the cross-coupled pair, or fewer stages from the decision to DOUT.
+A stronger predecoder (NAND3 and line driver twice as wide) was also tried. It moved the wordline only 63 ps earlier at ss_cold and was not kept. Meeting 5 ns needed an output latch drawn as compact gates next to the cross-coupled pair, or fewer stages from the decision to DOUT.
 
 Read bitline capacitance (under 60 fF) is set by the drawn slice's share, 34.4 fF at ss_cold where the first cut's estimate booked 12.8 fF.
 
@@ -234,4 +238,4 @@ Read bitline capacitance (under 60 fF) is set by the drawn slice's share, 34.4 f
      - 74.3 fF
      - The latch's share fell to 10.9 fF.
 
-The drawn bitcell is 4.0 um tall, against the 1.56 um pitch on which the wire budget of the column rests, and its four rows alone hold 4.3 fF. A column of such cells would hold about 60 fF of wire alone, so the row needs a dense bitcell and a latch pitched to the column, which belong to the full 16-column layout.
+The drawn bitcell is 4.0 um tall, against the 1.56 um pitch on which the wire budget of the column rests, and its four rows alone hold 4.3 fF. A column of such cells would hold about 60 fF of wire alone, so the row needed a dense bitcell and a latch pitched to the column, which the column at pitch brings.

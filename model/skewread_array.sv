@@ -221,8 +221,9 @@ module skewread_array #(
     real rbl_reference_v [COLUMNS];
 
     // Trip at S1 and S3 against S2, from the skew sweep of 50 samples at tt
-    // on the extracted slice (132.1, 281.1 and 336.4 mV with sector 0
-    // selected). The block runs calibrate S2 alone at each corner.
+    // on the first drawn slice's latch (132.1, 281.1 and 336.4 mV with
+    // sector 0 selected), not yet measured on the latch at pitch. The block
+    // runs calibrate S2 alone at each corner.
     localparam real S1_RATIO = 0.470;
     localparam real S3_RATIO = 1.197;
 

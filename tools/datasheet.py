@@ -281,7 +281,7 @@ def supply_table(values, figures):
     controller = figure(values, "controller_current", "tt")
     total = need(figures, "supply_current_total", "the report")
     return grid(["Part", "Current at tt (mA)", "Source"],
-                [["Macro: 16 columns and the row path", f"{macro:.3f}", "power bench, schematic, extracted slice"],
+                [["Macro: 16 columns and the row path", f"{macro:.3f}", "power bench, " + COLUMN],
                  ["Controller: flip-flops and clock tree", f"{controller:.3f}", "flow power report, routed"],
                  ["Total (at most 3 mA)", f"{total:.3f}", "supply_current_total goal"]])
 
