@@ -11,16 +11,13 @@ LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
 
 # The column is some 50 times taller than wide, so the window is turned a
 # quarter, with the bitlines running left to right.
-layout = pya.Layout()
-layout.read(gds)
+view = pya.LayoutView()
+cellview = view.cellview(view.load_layout(gds, 0))
+layout = cellview.layout()
 top = layout.top_cell()
 turned = layout.create_cell("turned")
 turned.insert(pya.CellInstArray(top.cell_index(), pya.Trans(pya.Trans.R90, 0, 0)))
-
-view = pya.LayoutView()
-index = view.create_layout(True)
-view.cellview(index).layout().assign(layout)
-view.cellview(index).cell = view.cellview(index).layout().cell("turned")
+cellview.cell = turned
 view.load_layer_props(LAYERS)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")

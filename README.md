@@ -73,7 +73,7 @@ The figures below come from the `.ci/run` rehearsal on a clean clone of commit 8
 | Failed reads at 200 MHz | stretch: 0 at tt | 0, clock to valid output 2.51 ns | pattern200 at tt | extracted column |
 | Drawn column and three abutted columns | zero DRC errors in both decks, LVS match | 0 errors, match; the planted unflipped sector is caught by LVS (SIGNOFF PASS) | signoff/column.toml | drawn layout |
 
-signoff labels the transistor rows "on the schematic" because the row path (rowdec) and the controller's kit cells have no layout, although every column that the benches simulate is extracted.
+signoff labels the transistor rows "on the schematic" because the row path (rowdec) and the kit cells of the controller's path and the benches' drivers have no layout, although every column that the benches simulate is extracted.
 
 The margins are built as the specification defines them, from the trip mean and sigma of 50 fixed-seed samples at S2 and the read bench's worst droop and smallest differential at the same corner, both taken as reference minus selected bitline at SAE (10% of its swing at the column). The table below gives them at each corner, from the same run: the trip on the extracted slice with the rest of each bitline cut from the column, the bitlines in the middle of three extracted columns whose neighbours read the opposite data.
 
